@@ -1,0 +1,48 @@
+# ============================================================================
+# build.py                          build every layout and netlist
+# ============================================================================
+
+import argparse
+import pathlib
+import sys
+
+from mastro import kit, netlist
+from mastro.blocks import synth
+
+
+def build(out, schematic):
+    out = pathlib.Path(out)
+    gds_dir, net_dir = out / "gds", out / "netlist"
+    gds_dir.mkdir(parents=True, exist_ok=True)
+    (net_dir / "cells").mkdir(parents=True, exist_ok=True)
+
+    layout = kit.new_layout()
+    top = synth.uwb_synth(layout, schematic)
+    cells = [top] + top.subcells
+
+    sources = {p.stem: p for p in pathlib.Path(schematic).glob("*.spice")}
+    for cell in cells:
+        if not cell.leaf:
+            sources[cell.name] = netlist.write_cell(cell, net_dir / "cells")
+
+    # make merges each cell's netlist from these lists
+    rules = ["# written by python -m mastro.build"]
+    for cell in cells:
+        cell.write_gds(gds_dir / f"{cell.name}.gds")
+        files = " ".join(str(sources[name]) for name in netlist.hierarchy(cell.name, sources))
+        rules.append(f"{net_dir}/{cell.name}.spice: {files}")
+        print(f"built {cell.name}")
+    (net_dir / "merge.mk").write_text("\n".join(rules) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m mastro.build")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--schematic", default="schematic")
+    args = parser.parse_args(argv)
+    build(args.out, args.schematic)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
