@@ -139,9 +139,14 @@ def route(layout, cell, terminals, bottom, supplies=("VDD", "VSS"), quiet=(), pi
 
 
 def _free_column(channel, y, near):
-    """Nearest column to NEAR whose stubs above Y leave room for one more."""
+    """Nearest column to NEAR whose stubs above Y leave room for one more.
+
+    A column is also kept clear of stubs that end less than COLUMN below Y.
+    Magic joined two Metal2 stubs that met end to end 210 nm apart in one
+    column, a gap that the kit's DRC deck passes.
+    """
     def free(x):
-        return all(abs(x - sx) >= COLUMN for sx, y0, y1 in channel.stubs if y1 > y - PAD)
+        return all(abs(x - sx) >= COLUMN for sx, y0, y1 in channel.stubs if y1 > y - PAD - COLUMN)
     for step in range(0, 400):
         for x in (near + step * kit.GRID * 10, near - step * kit.GRID * 10):
             if free(x):

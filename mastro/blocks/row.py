@@ -27,8 +27,9 @@ class BlockError(ValueError):
 def expand(parts):
     """Flatten (prefix, intent, port nets) parts into placement groups.
 
-    Each part gives its p-devices as one group and its n-devices as the
-    next, in schematic order. Inner nets get the part's prefix.
+    Each part gives its n-devices as one group and its p-devices as the
+    next, in schematic order, so that a ring stage's outputs lie next to the
+    following stage's input pair. Inner nets get the part's prefix.
     """
     groups = []
     for prefix, intent, nets in parts:
@@ -42,7 +43,7 @@ def expand(parts):
             flat.append(dict(name=f"{prefix}.{device.name}", model=device.model,
                              d=net(device.d), g=net(device.g), s=net(device.s), b=net(device.b),
                              w=device.w, l=device.l, ng=device.ng))
-        for model in ("sg13_lv_pmos", "sg13_lv_nmos"):
+        for model in ("sg13_lv_nmos", "sg13_lv_pmos"):
             group = [d for d in flat if d["model"] == model]
             if group:
                 groups.append((model, group))

@@ -14,8 +14,9 @@ from mastro.route import Terminal, route
 
 BLOCK_GAP = 1500
 
-TOP_PORTS = ["VDD", "VSS", "EN", "VCTRL", "CKP", "CKN"]
+TOP_PORTS  = ["VDD", "VSS", "EN", "VCTRL", "CKP", "CKN"]
 RING_PORTS = ["VBN", "VBP", "EN", "ENB", "OUTP", "OUTN", "VDD", "VSS"]
+STAGES     = ("delay_cell", "delay_cell", "delay_cell")
 
 
 def leaf(schematic, name):
@@ -29,7 +30,7 @@ def leaf_block(layout, schematic, name):
     return cell
 
 
-def ring(layout, schematic, stages=("delay_cell",) * 3):
+def ring(layout, schematic, stages=STAGES):
     """Three delay cells in a ring, the last pair crossed, in one guard ring."""
     instances, parts = [], []
     count = len(stages)
@@ -52,21 +53,19 @@ def ring(layout, schematic, stages=("delay_cell",) * 3):
     return cell
 
 
-def uwb_synth(layout, schematic, stages=("delay_cell",) * 3):
+def uwb_synth(layout, schematic, stages=STAGES):
     """Bias, ring and both converters side by side, joined above."""
     bias = leaf_block(layout, schematic, "ring_bias")
     oscillator = ring(layout, schematic, stages)
     converter = leaf_block(layout, schematic, "cml2cmos")
 
+    # nets of the top, by the leaf's port name
+    shared = {name: name for name in ("VCTRL", "EN", "ENB", "VBN", "VBP", "VDD", "VSS")}
     placed = [
-        (bias, "XBIAS", {"VCTRL": "VCTRL", "EN": "EN", "ENB": "ENB", "VBN": "VBN", "VBP": "VBP",
-                         "VDD": "VDD", "VSS": "VSS"}),
-        (oscillator, "XRING", {"VBN": "VBN", "VBP": "VBP", "EN": "EN", "ENB": "ENB",
-                               "OUTP": "RP", "OUTN": "RN", "VDD": "VDD", "VSS": "VSS"}),
-        (converter, "XCONVP", {"INP": "RP", "INN": "RN", "OUT": "CKP", "EN": "EN",
-                               "VDD": "VDD", "VSS": "VSS"}),
-        (converter, "XCONVN", {"INP": "RN", "INN": "RP", "OUT": "CKN", "EN": "EN",
-                               "VDD": "VDD", "VSS": "VSS"}),
+        (bias, "XBIAS", shared),
+        (oscillator, "XRING", shared | {"OUTP": "RP", "OUTN": "RN"}),
+        (converter, "XCONVP", shared | {"INP": "RP", "INN": "RN", "OUT": "CKP"}),
+        (converter, "XCONVN", shared | {"INP": "RN", "INN": "RP", "OUT": "CKN"}),
     ]
 
     top = layout.create_cell("uwb_synth")
