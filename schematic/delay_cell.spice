@@ -22,8 +22,9 @@ XM6  OUTN VBP  TOP  VDD sg13_lv_pmos w=8u   l=0.13u ng=4  m=1
 XM7  OUTP OUTP TOP  VDD sg13_lv_pmos w=2u   l=0.13u ng=1  m=1
 XM8  OUTP VBP  TOP  VDD sg13_lv_pmos w=8u   l=0.13u ng=4  m=1
 
-* off-state clamps
-XM9  OUTP ENB  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  m=1
-XM10 OUTN EN   VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  m=1
+* off-state clamps, sized to restore the start state within 1 ns
+XM9  OUTP ENB  VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  m=1
+XM10 OUTN EN   VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1  m=1
+XM11 TOP  ENB  VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  m=1
 
 .ends delay_cell

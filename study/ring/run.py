@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[2]
 SCHEMATIC = ROOT / "schematic"
 CONVERTER = SCHEMATIC / "cml2cmos.spice"
 BUILD = ROOT / "build" / "study" / "ring"
-SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+SPICEINIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 WORKERS = 4
 
 # ----------------------------------------------------------------------------
@@ -52,13 +52,17 @@ SETTLE = 4.0
 # load estimates
 # ----------------------------------------------------------------------------
 
-# Wire load measured on the drawn ring and converter. The stage 3 outputs carry
-# the converters and their routing, the other ring nodes run 17 to 27 fF, and
-# the upper figure is used for them.
-C_RING_OUT = 30e-15
-C_RING_WIRE = 27e-15
-C_CONV_NODE = 8e-15
-C_CONV_OUT = 7e-15
+# Wire load per node (F). The study set was the first estimate, 30 um of
+# Metal2 at about 0.13 fF/um per ring node. The layout set was measured on the
+# drawn ring and converter, where the stage 3 outputs also carry the converters'
+# routing and the other ring nodes run 17 to 27 fF, of which the upper figure
+# is used.
+WIRE_LOADS = {
+    "study":  {"ring_out": 4e-15,  "ring": 4e-15,  "conv_node": 0.0,   "conv_out": 1e-15},
+    "layout": {"ring_out": 30e-15, "ring": 27e-15, "conv_node": 8e-15, "conv_out": 7e-15},
+}
+WIRE_NAME = "layout"
+WIRE = WIRE_LOADS[WIRE_NAME]
 C_CHAIN_WIRE = 1e-15
 C_LEG_WIRE = 20e-15
 C_LEG_OUT = 150e-15
@@ -121,7 +125,7 @@ def converter_subckt():
     lines = []
     for line in converter_lines():
         if line.split()[:1] == [".ends"]:
-            lines += [f"CW_{node} {node} VSS {C_CONV_NODE}" for node in converter_internal()]
+            lines += [f"CW_{node} {node} VSS {WIRE['conv_node']}" for node in converter_internal() if WIRE["conv_node"]]
         lines.append(line)
     return "\n".join(lines)
 
@@ -254,6 +258,8 @@ def measure_block(tstep, tstop, tfrom, periods, vdd):
         for k in range(1, 5):
             lines.append(f"meas tran {name}_f{k} when {vector}={half} fall={k} from=$&{name}_r1")
 
+    lines.append(f"meas tran vbn avg v(vbn) from={first} to={last}")
+    lines.append(f"meas tran vbp avg v(vbp) from={first} to={last}")
     for name, source in (("i_ring", "vddr"), ("i_conv", "vddc"), ("i_chain", "vddb")):
         lines.append(f"meas tran {name} avg i({source}) from={first} to={last}")
     lines += [".endc", ".end", ""]
@@ -273,12 +279,12 @@ def load_block():
     nets = {"EN": "EN", "ENB": "ENB", "VBN": "VBN", "VBP": "VBP", "VDD": "VDDC", "VSS": "0"}
     positive = converter_instance("XCP", nets | {"INP": "O3P", "INN": "O3N", "OUT": "CP"})
     negative = converter_instance("XCN", nets | {"INP": "O3N", "INN": "O3P", "OUT": "CN"})
-    return LOAD.format(positive=positive, negative=negative, cconv=C_CONV_OUT, cleg=C_LEG_WIRE)
+    return LOAD.format(positive=positive, negative=negative, cconv=WIRE["conv_out"], cleg=C_LEG_WIRE)
 
 
 def ring_block(candidate):
     _, cell, _, bias = CANDIDATES[candidate]
-    return RING.format(bias=bias, cell=cell, cwire=C_RING_WIRE, cout=C_RING_OUT) + load_block()
+    return RING.format(bias=bias, cell=cell, cwire=WIRE["ring"], cout=WIRE["ring_out"]) + load_block()
 
 
 def tune_deck(candidate, corner, vctrl, tstop, tfrom=SETTLE, periods=8):
@@ -319,9 +325,9 @@ NUMBER = re.compile(r"^\s*([A-Za-z_][\w()#.]*)\s*=\s*([-+0-9.eE]+)")
 
 
 def run_deck(name, text):
-    folder = BUILD / name
+    folder = BUILD / WIRE_NAME / name
     if SCHEMATIC != ROOT / "schematic":
-        folder = BUILD / SCHEMATIC.name / name
+        folder = BUILD / WIRE_NAME / SCHEMATIC.name / name
     if CONVERTER != SCHEMATIC / "cml2cmos.spice":
         folder = folder.parent / CONVERTER.stem / name
     if folder.exists():
@@ -477,6 +483,7 @@ def command_drive(arguments):
     print(f"  leg-gate swing         {fmt(row, 'gate_pct', '.1f')} % of VDD, smallest period")
     print(f"  leg-gate duty cycles   {fmt(row, 'duty_p', '.2f')} % and {fmt(row, 'duty_n', '.2f')} %")
     print(f"  converter current      {fmt(row, 'i_conv', '.3f')} mA, chain {fmt(row, 'i_chain', '.3f')} mA")
+    print(f"  bias                   VBN {values.get('vbn', math.nan):.3f} V, VBP {values.get('vbp', math.nan):.3f} V")
 
 
 def command_off(arguments):
@@ -486,8 +493,8 @@ def command_off(arguments):
     results = parallel(jobs)
     print(f"candidate {arguments.candidate}, EN low, VCTRL at VDD")
     print()
-    columns = ["corner", "bias+ring uW", "conv uW", "chain uW", "worst rail error mV"]
-    widths = [8, 13, 8, 9, 20]
+    columns = ["corner", "bias+ring uW", "conv uW", "chain uW", "worst rail error mV", "conv node mV"]
+    widths = [8, 13, 8, 9, 20, 13]
     rule = " ".join("=" * w for w in widths)
     print(rule)
     print(" ".join(c.ljust(w) for c, w in zip(columns, widths)))
@@ -499,10 +506,42 @@ def command_off(arguments):
             print(f"{corner:<8} operating point failed")
             continue
         error = max(min(abs(v), abs(vdd - v)) for v in nodes) * 1e3
+        internal = [values.get(f"v(x{side}.{node})".lower(), vdd / 2) for node in converter_internal()
+                    for side in ("cp", "cn")]
+        node_error = max([min(abs(v), abs(vdd - v)) for v in internal] + [0.0]) * 1e3
         cells = [corner, f"{-values['i(vddr)'] * vdd * 1e6:.3f}", f"{-values['i(vddc)'] * vdd * 1e6:.3f}",
-                 f"{-values['i(vddb)'] * vdd * 1e6:.3f}", f"{error:.2f}"]
+                 f"{-values['i(vddb)'] * vdd * 1e6:.3f}", f"{error:.2f}", f"{node_error:.1f}"]
         print(" ".join(c.ljust(w) for c, w in zip(cells, widths)))
     print(rule)
+
+
+# devices that carry the ring current, clamps and the VCTRL mirror excluded
+SCALED = {"delay_cell": ("XM1", "XM2", "XM3", "XM4", "XM5", "XM6", "XM7", "XM8"),
+          "ring_bias": ("XM8", "XM9", "XM10")}
+
+
+def scaled_line(line, factor):
+    width = float(re.search(r"w=([0-9.]+)u", line).group(1)) * factor
+    fingers = max(1, round(int(re.search(r"ng=(\d+)", line).group(1)) * factor),
+                  math.ceil(width / FINGER_MAX - 1e-9))
+    width = round(round(width / fingers, 2) * fingers, 2)
+    line = re.sub(r"w=[0-9.]+u", f"w={width:g}u", line)
+    return re.sub(r"ng=\d+", f"ng={fingers}", line)
+
+
+def command_scale(arguments):
+    global SCHEMATIC, CONVERTER
+    folder = BUILD / WIRE_NAME / "scaled" / f"x{arguments.factor:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in SCHEMATIC.glob("*.spice"):
+        devices = SCALED.get(path.stem, ())
+        lines = [scaled_line(line, arguments.factor) if line.split()[:1] and line.split()[0] in devices else line
+                 for line in path.read_text().splitlines()]
+        (folder / path.name).write_text("\n".join(lines) + "\n")
+    SCHEMATIC = folder
+    CONVERTER = folder / CONVERTER.name
+    print(f"ring current devices scaled by {arguments.factor:g}")
+    command_sweep(arguments)
 
 
 GATECAP = """\
@@ -538,8 +577,9 @@ def command_chain(arguments):
 
 
 def main():
-    global SCHEMATIC, CONVERTER
+    global SCHEMATIC, CONVERTER, WIRE, WIRE_NAME
     parser = argparse.ArgumentParser(prog="run.py")
+    parser.add_argument("--wire", choices=WIRE_LOADS, default="layout")
     parser.add_argument("--schematic", type=Path, default=SCHEMATIC)
     parser.add_argument("--converter", type=Path)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -564,11 +604,19 @@ def main():
     off.add_argument("--corner", choices=OFF_CORNERS)
     off.set_defaults(handler=command_off)
 
+    scale = commands.add_parser("scale")
+    scale.add_argument("--factor", type=float, required=True)
+    scale.add_argument("--candidate", default="A", choices=["A"])
+    scale.add_argument("--corner", choices=CORNERS)
+    scale.add_argument("--vctrl")
+    scale.set_defaults(handler=command_scale)
+
     chain = commands.add_parser("chain")
     chain.set_defaults(handler=command_chain)
 
     arguments = parser.parse_args()
     SCHEMATIC = arguments.schematic.resolve()
+    WIRE_NAME, WIRE = arguments.wire, WIRE_LOADS[arguments.wire]
     CONVERTER = (arguments.converter or SCHEMATIC / "cml2cmos.spice").resolve()
     arguments.handler(arguments)
 
