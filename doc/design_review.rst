@@ -1,0 +1,204 @@
+.. ============================================================================
+.. design_review.rst                 review findings and their status
+.. ============================================================================
+
+=============
+Design review
+=============
+
+1  Findings of the plan's review
+================================
+
+The plan of the synthesizer was reviewed before any design work by reviewers who
+had no part in it and who were given only the requirements and the plan. They
+worked concrete cases by hand and reported the faults that they could show. The
+following table keeps each finding with its failing case, its severity, the fix
+or the reason for none, the test or run that covers it, and its status at this
+commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 17 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R1
+     - At ss, 1.08 V a fan-out-3 inverter takes about 84 ps and its edge is longer
+       than the 114 ps half period at 4.4 GHz, so the chain after the converter,
+       not the ring, sets f_high and every pulse row fails at ss_hot.
+     - high
+     - The chain is tapered at a fan-out of 1.7 or less into the leg gates, the
+       legs are sliced, and the chain has its own budget of 90 % of VDD at the
+       leg gates at 5.0 GHz at ss_hot before layout. A current-mode path to the
+       legs is the fallback.
+     - Ring study, sections 5 and 7 (``python study/ring/run.py drive`` and
+       ``sweep``; ``python study/ring/converter.py``).
+     - Not met. No converter tried brings the leg gates above 0 % of VDD at
+       5.0 GHz at ss_hot (section 2).
+   * - R2
+     - The only evidence for the ring's f_high (4.6 GHz at ss with fixed loads and
+       10 fF a node) lies below the 5.0 GHz budget before layout, and symmetric
+       loads add a diode gate and a drain to every node.
+     - high
+     - The ring study measures the chosen cell with the converter input and a
+       wire load against 5.0 GHz before layout, and the tune bench measures the
+       ring on the extracted netlist at every corner.
+     - Ring study, sections 6 and 12; tune bench in CI (``f_ring_low_ghz``,
+       ``f_ring_high_ghz``).
+     - Not met. 5.21 GHz before layout with 4 fF a node, 3.16 GHz with the
+       wire measured on the layout, 2.54 GHz on the extracted cell.
+   * - R3
+     - With the tails cut and one output pulled low, the diode-connected load on
+       that node turns fully on against the pull-down (1 to 4 mA), and the bias
+       and converter tails were not gated at all.
+     - high
+     - EN cuts every branch: a header in each delay cell, the bias powered down
+       with VBN clamped to VSS and VBP to VDD, the converter tails switched by
+       EN, and the outputs of every stage clamped to opposite rails.
+     - leak bench in CI, each block on its own supply, at 27 C and 85 C.
+     - Met for the ring, bias and converters. The extracted cell draws at most
+       0.88 uW (ff_cold at 85 C), and each block's share is printed.
+   * - R4
+     - 40 Monte Carlo samples with trim runs and fault reruns on 2 cores exceed
+       60 minutes at 2 to 10 s per simulated ns.
+     - high
+     - The CI budget is kept in simulated ns, the trim is a 4-run secant search,
+       a testbench sequencer replaces the alignment run, and .ci/run stops itself
+       before 60 minutes.
+     - Ring study, section 13 (``python study/cost/run.py``); .ci/run prints the
+       time of every step.
+     - Open. The best form measured projects to 52 minutes for 1,220 ns, over
+       the 50 minutes left for simulation, so the budget must fall to about
+       950 ns.
+   * - R5
+     - A run with EN high from time zero starts at the balanced operating point,
+       where start-up rests on numerical noise.
+     - medium
+     - Every deck passes through the operating point with EN low and steps EN at
+       1 ns, with no .ic and no uic.
+     - tests/test_benches.py reads every deck.
+     - Met for tune, startup and leak.
+   * - R6
+     - A dead ring passes the pulse rows as a baseband staircase, and a gap in the
+       tuning sweep leaves f_low and f_high taken from the other points.
+     - medium
+     - tune prints failing values when the points that oscillate with full swing
+       are not contiguous; rejection and vpp checks are written with the pulse
+       bench.
+     - tests/test_measure.py and tests/test_benches.py (gapped sweep, swing just
+       past 90 %, missing and garbled points).
+     - Met for tune. The pulse checks are not written yet.
+   * - R7
+     - The msb_half_width patch cannot halve a unit at the kit's least width, and
+       in the ideal model the real fault takes rejection only from about 22 dB to
+       17 to 18 dB.
+     - medium
+     - The patch disconnects 64 of the 128 bit-7 units and ties them off; the
+       envelope study predicts the faulted rejection from the committed table.
+     - Envelope study and the fault's entry, when the banks exist.
+     - Not built. The banks do not exist yet.
+   * - R8
+     - One stage's tail cut lowers the frequency at every VCTRL, so f_low still
+       passes and only f_high at ss_hot fails.
+     - medium
+     - Two named fault entries for tail_shrunk, one for each row; the study finds
+       what sets the low end at ff_cold.
+     - [[fault]] entries tail_shrunk_f_low and tail_shrunk_f_high; ring study,
+       section 6.
+     - Open. Both entries run but cannot be caught until f_low and f_high are
+       read at the leg gates, and both stand in signoff/pending. At ff_cold the
+       converter, not the ring, sets the low end.
+   * - R9
+     - The yield row's thresholds would be constants in the bench's post script,
+       outside the lock.
+     - medium
+     - meets reads both limits from signoff/uwb_synth.limits.toml.
+     - Tests of meets, with the pulse bench.
+     - Not built.
+
+2  Status of the carrier path
+=============================
+
+The principal risk of the plan is the speed of the carrier path at the slow
+corner. Its figures at commit 66f431c are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - budget
+     - measured
+     - run
+   * - ring f_high at ss_hot, pre-layout, 4 fF a node
+     - >= 5.0 GHz
+     - 5.21 GHz
+     - ring study, section 7 (``run.py sweep --wire study``)
+   * - ring f_high at ss_hot, pre-layout, wire of the layout
+     - >= 5.0 GHz
+     - 3.16 GHz
+     - ring study, section 6
+   * - ring f_high at ss_hot, extracted
+     - >= 4.4 GHz
+     - 2.54 GHz
+     - ring study, section 12 (``study/ring/extracted.py``)
+   * - leg-gate swing at 5.0 GHz at ss_hot, pre-layout
+     - >= 90 % of VDD
+     - 0 % (best converter output 26 %)
+     - ring study, section 5
+   * - CPU per simulated ns, full top projected
+     - 1,220 ns in about 50 minutes on 2 cores
+     - 52 minutes in the best form measured
+     - ring study, section 13
+
+Neither the ring nor the converter reaches its budget. The layout's wire
+(15 to 32 fF on each ring node) halves the ring's frequency, and about three
+times the ring current would restore 5.0 GHz before layout. The next steps are
+a compact, folded ring layout, and the current-mode path to the legs that the
+plan names as the fallback, or a converter placed with far less wire. No row
+was eased.
+
+3  Cases from a second review
+=============================
+
+A second review of the plan, made by reading the plan and the specification and
+without simulation, reported the cases below. Each was run in the shortest
+simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - case
+     - failing case
+     - answer
+     - status
+   * - 1
+     - With EN low only one output of the first stage is pulled down. The other
+       ring nodes keep charge from the last pulse, so a second pulse starts with
+       another phase and delay, while every bench fires one pulse from the
+       operating point.
+     - Both outputs of every stage are clamped to opposite rails with EN low (no
+       static current, because the header and tail are cut). The startup bench
+       fires a second pulse 1 ns after the first ends and prints the worse start
+       time and the difference between the two.
+     - Fixed in the ring. On the schematic the second pulse now starts within
+       7.3 ps of the first at every corner, against up to 359 ps with the first
+       clamps (ring study, section 11). The startup bench prints
+       ``start_repeat_ps`` but times the converter outputs, which do not reach
+       full swing yet. pulse_k5 is not built yet and must fire a second pulse
+       too.
+   * - 2
+     - Merging the bank units leaves a C-only netlist, and the ideal supply hides
+       the rail drop, so f_high would be signed off without wiring resistance.
+     - The cost study measured that a C-only netlist reads the ring 9 % fast and
+       that 5 ohm in each rail takes 16 % off the output swing. The project will
+       simulate signoff's own RC extraction outside the banks, with each bank's
+       units merged per bit and their wiring reduced, handed over through the
+       ``extracted`` key.
+     - Already handled for the ring, which is simulated with R and C. The merged
+       bench netlist and its check for the resistors are not built until the banks
+       exist.
