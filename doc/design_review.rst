@@ -9,12 +9,11 @@ Design review
 1  Findings of the plan's review
 ================================
 
-The plan of the synthesizer was reviewed before any design work by reviewers who
-had no part in it and who were given only the requirements and the plan. They
-worked concrete cases by hand and reported the faults that they could show. The
-following table keeps each finding with its failing case, its severity, the fix
-or the reason for none, the test or run that covers it, and its status at this
-commit.
+The findings below come from the design review of the plan, held before any
+design work on the requirements and the plan alone. Each is a concrete failing
+case worked through the plan without simulation. The following table keeps
+each finding with its failing case, its severity, the fix or the reason for
+none, the test or run that covers it, and its status at commit 66f431c.
 
 .. list-table::
    :header-rows: 1

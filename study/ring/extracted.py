@@ -45,19 +45,25 @@ quit
 """
 
 
-def run(corner, vctrl, netlist):
-    model, vdd, temp = CORNERS[corner]
-    folder = RUNS / f"{corner}_{vctrl:.2f}"
+def simulate(folder, deck):
+    """Run DECK with one ngspice in its own FOLDER beside the kit's .spiceinit."""
+    folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    (folder / "run.sp").write_text(DECK.format(corner=corner, vctrl=vctrl, model=model, temp=temp,
-                                               vdd=vdd, netlist=netlist, stop=T_STOP * 1e9))
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True)
+    (folder / "run.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                            text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
     if result.returncode != 0:
-        raise RuntimeError(f"{corner} {vctrl}: ngspice exit {result.returncode}")
+        raise RuntimeError(f"{folder.name}: ngspice exit {result.returncode}")
+    return folder
+
+
+def run(corner, vctrl, netlist):
+    model, vdd, temp = CORNERS[corner]
+    folder = simulate(RUNS / f"{corner}_{vctrl:.2f}", DECK.format(
+        corner=corner, vctrl=vctrl, model=model, temp=temp, vdd=vdd, netlist=netlist,
+        stop=T_STOP * 1e9))
     table = read_table(folder / "out.txt")
     t = table["time"]
     ring = table["v(xdut.rp)"] - table["v(xdut.rn)"]

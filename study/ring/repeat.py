@@ -4,20 +4,12 @@
 # ============================================================================
 
 import argparse
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
+from extracted import CORNERS, ROOT, simulate
 from mastro.measure import crossings, read_table
 
-ROOT = Path(__file__).resolve().parents[2]
-CORNERS = {
-    "tt":      ("mos_tt", 1.20,  27),
-    "ss_hot":  ("mos_ss", 1.08,  85),
-    "ff_cold": ("mos_ff", 1.32, -40),
-}
 FIRST, SECOND = 1e-9, 5e-9      # EN rises; it falls again at 4 ns
 
 DECK = """* second pulse after a 1 ns gap, {corner}
@@ -51,17 +43,12 @@ def main():
     arguments = parser.parse_args()
 
     model, vdd, temp = CORNERS[arguments.corner]
-    folder = Path(arguments.folder)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    (folder / "run.sp").write_text(DECK.format(
-        corner=arguments.corner, model=model, temp=temp, vdd=vdd, vctrl=arguments.vctrl,
-        netlist=Path(arguments.netlist).resolve()))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                            text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
-    if result.returncode != 0:
-        print(f"repeat: ngspice exit {result.returncode}", file=sys.stderr)
+    try:
+        folder = simulate(arguments.folder, DECK.format(
+            corner=arguments.corner, model=model, temp=temp, vdd=vdd, vctrl=arguments.vctrl,
+            netlist=Path(arguments.netlist).resolve()))
+    except RuntimeError as error:
+        print(f"repeat: {error}", file=sys.stderr)
         return 1
 
     # third crossing of the ring's differential output after each EN edge
