@@ -4,7 +4,7 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-CELLS   := uwb_synth ring ring_bias cml2cmos
+CELLS   := uwb_synth ring ring_bias cml2cmos carrier
 SOURCES := $(shell find mastro schematic -name '*.py' -o -name '*.spice' -o -name '*.j2')
 
 .PHONY: all layouts netlists test rules signoff check clean

@@ -1,27 +1,27 @@
-* startup: enable to full converter swing, two pulses
+* startup: enable to full swing at the leg gates, three pulses
 
 * ============================================================================
-* startup.sp                        enable-to-swing time, repeated pulse
+* startup.sp                        enable-to-carrier time, repeated pulses
 * ============================================================================
 
-* EN rises at 1 ns, falls at 4 ns and rises again at 5 ns; the second start
-* shows whether the off-state clamps restore the same initial state.
+* EN rises at 1 ns, again after a 1 ns gap and again after a 10 ns gap. The
+* later starts show whether the off-state clamps restore the first state.
 Vdd   vdd   0 {vdd}
-Ven   en    0 pwl(0 0 1n 0 1.02n {vdd} 4n {vdd} 4.02n 0 5n 0 5.02n {vdd})
-Vctrl vctrl 0 {0.75*vdd}
+Ven   en    0 pwl(0 0 1n 0 1.02n {vdd} 4n {vdd} 4.02n 0 5n 0 5.02n {vdd} 8n {vdd} 8.02n 0 18n 0 18.02n {vdd} 21n {vdd} 21.02n 0)
+Vctrl vctrl 0 0.7
 
-Xdut vdd 0 en vctrl ckp ckn uwb_synth
+Xdut vdd 0 en vctrl lp ln carrier
 
-* first chain stage, about 3 fF per output
-Cckp ckp 0 3f
-Cckn ckn 0 3f
+* banks and pad as capacitance on the leg outputs
+Clp lp 0 150f
+Cln ln 0 150f
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 8n 0 5p
-wrdata startup.txt v(ckp) v(ckn) v(en) v(vdd)
+tran 2p 21.5n 0 5p
+wrdata startup.txt v(xdut.gp) v(xdut.gn) v(xdut.i) v(xdut.ib) v(en) v(vdd)
 quit
 .endc
 

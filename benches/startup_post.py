@@ -1,29 +1,42 @@
 # ============================================================================
-# startup_post.py                   start time of both pulses
+# startup_post.py                   start time of the three EN pulses
 # ============================================================================
 
 import os
 import pathlib
 import sys
 
-from mastro.measure import MeasureError, frequency_ghz, read_table, start_time_ns
+import numpy as np
 
-PULSES = ((1.01e-9, 4.0e-9), (5.01e-9, 8.0e-9))   # EN at half swing, end of the pulse
-FAIL   = 99.0
+from mastro.measure import MeasureError, crossings, read_table, settled_start_ns
+
+PULSES  = 3
+FAIL    = 99.0
+COLUMNS = ("v(xdut.gp)", "v(xdut.gn)", "v(xdut.i)", "v(xdut.ib)", "v(en)", "v(vdd)")
 
 
 def main():
-    table = read_table(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "startup.txt")
+    path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "startup.txt"
     vdd = float(os.environ["SIGNOFF_VDD"])
-    t, difference = table["time"], table["v(ckp)"] - table["v(ckn)"]
+    table = read_table(path, COLUMNS)
+    t, en = table["time"], table["v(en)"]
+    gp, gn = table["v(xdut.gp)"], table["v(xdut.gn)"]
+    supply = float(np.median(table["v(vdd)"]))
+    if abs(supply - vdd) > 0.01 * vdd:
+        raise MeasureError(f"{path.name}: VDD {supply:.3f} V, corner {vdd:.3f} V")
+
+    # pulses from EN
+    rises = crossings(t, en, vdd / 2, rising=True)
+    falls = crossings(t, en, vdd / 2, rising=False)
+    if rises.size != PULSES:
+        raise MeasureError(f"{path.name}: EN rises {rises.size} times, {PULSES} expected")
 
     starts = []
-    for number, (enable, end) in enumerate(PULSES, start=1):
-        window = (t >= enable) & (t <= end)
+    for number, rise in enumerate(rises, start=1):
+        later = falls[falls > rise]
+        stop = later[0] if later.size else t[-1]
         try:
-            start = start_time_ns(t[window], difference[window], vdd, enable)
-            # the pulse must keep running after it starts: 4 periods at the least
-            frequency_ghz(t[window], difference[window], enable + start * 1e-9, min_periods=4)
+            start = settled_start_ns(t, gp, gn, vdd, rise, stop)
         except MeasureError as error:
             print(f"# pulse {number}: {error}")
             start = FAIL
@@ -31,13 +44,14 @@ def main():
         print(f"t_start_pulse{number}_ns = {start:.4f}")
 
     print(f"t_start_ns = {max(starts):.4f}")
-    print(f"start_repeat_ps = {abs(starts[1] - starts[0]) * 1e3:.3f}")
+    repeat = max(abs(start - starts[0]) for start in starts[1:])
+    print(f"start_repeat_ps = {repeat * 1e3:.3f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (MeasureError, KeyError) as error:
+    except (MeasureError, KeyError, ValueError) as error:
         print(f"startup_post: {error}", file=sys.stderr)
         sys.exit(1)

@@ -201,3 +201,72 @@ simulation that shows it.
      - Already handled for the ring, which is simulated with R and C. The merged
        bench netlist and its check for the resistors are not built until the banks
        exist.
+
+4  Findings of the review of the carrier change
+===============================================
+
+The carrier path was changed after the first cells missed their budget
+(section 2). One fresh reviewer, given only the requirements and the changed
+plan, worked concrete cases through it by reading and by small numpy and
+ngspice operating-point calculations. The following table keeps each finding
+with its failing case, its severity, the fix, the run that covers it, and its
+status at commit COMMIT on the carrier schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 17 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R10
+     - The bench windows are shorter than the definitions. A tune point at
+       ss_hot needs 1 + 0.9 + 8 / 4.66 GHz = 3.6 ns against 3 ns, the budget is
+       about 1,730 simulated ns (72 CPU minutes), and CI has little margin on
+       2 cores.
+     - medium
+     - Tune and trim step EN at 0.2 ns, each tune point stops 8 periods after
+       its start (4 below 2.5 GHz), leakage comes from the operating point, and
+       the project keeps its own budget in simulated ns and CPU minutes.
+     - Carrier study, section 9 (``study/carrier/run.py cost``); .ci/run prints
+       the time of every step.
+     - R10_STATUS
+   * - R11
+     - A stage skew that the checks accept fails the rejection row at ss_hot:
+       1.6 % of duty difference per 1 % of stage skew puts the duty at 54 % for
+       a 5 % skew, and the 2 % duty budget allows only about 1.25 % of skew.
+     - high
+     - A layout rule bounds the capacitance difference between the ring stages'
+       outputs and among the phase-buffer outputs; the starving devices are sized
+       for matching; the chains keep a duty gain near 1 at 4 GHz at ss_hot; the
+       sensitivity is measured at tt 1.08 V and ss_hot, and the duty in Monte
+       Carlo.
+     - Carrier study, sections 7 and 8 (``run.py skew``, ``run.py mc``). The
+       layout rule comes with the drawn carrier.
+     - R11_STATUS
+   * - R12
+     - msb_half_width sits on the limit: the faulted rejection is 17.3 to
+       18.05 dB for plausible transfer curves, so the fault is a likely miss.
+     - medium
+     - The prediction is made from the measured transfer curve with the
+       committed table; within 0.5 dB of 18 dB the fault is listed as a miss.
+     - Envelope study and the fault's entry.
+     - Not built. The banks and the code table do not exist yet.
+   * - R13
+     - The leakage row at 85 C would be read only at ss.
+     - none
+     - No change. The locked row runs every corner at 27 C and 85 C.
+     - leak bench in CI.
+     - As reviewed. The leak bench runs at 27 C and 85 C at every corner.
+   * - R14
+     - With EN low the XOR and XNOR rest at opposite levels, so one leg sits at
+       VDD and a closed bank draws about 1.65 mA through the load before the
+       pulse.
+     - medium
+     - With EN low both leg gates are held high, so both legs rest at VSS.
+     - leak bench, once with code 0 and once with a bank stand-in closed
+       (``leakage_armed_uw``, ``load_armed_ua``); carrier study, section 5.
+     - R14_STATUS

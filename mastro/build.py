@@ -9,6 +9,9 @@ import sys
 from mastro import kit, netlist
 from mastro.blocks import synth
 
+# cells held to their schematic until they are drawn
+SCHEMATIC_ONLY = ("carrier",)
+
 
 def build(out, schematic):
     out = pathlib.Path(out)
@@ -32,6 +35,10 @@ def build(out, schematic):
         files = " ".join(str(sources[name]) for name in netlist.hierarchy(cell.name, sources))
         rules.append(f"{net_dir}/{cell.name}.spice: {files}")
         print(f"built {cell.name}")
+    for name in SCHEMATIC_ONLY:
+        files = " ".join(str(sources[part]) for part in netlist.hierarchy(name, sources))
+        rules.append(f"{net_dir}/{name}.spice: {files}")
+        print(f"netlisted {name}")
     (net_dir / "merge.mk").write_text("\n".join(rules) + "\n")
 
 

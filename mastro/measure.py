@@ -16,7 +16,7 @@ class MeasureError(Exception):
 # ngspice tables
 # ----------------------------------------------------------------------------
 
-def read_table(path):
+def read_table(path, columns=()):
     path = Path(path)
     try:
         text = path.read_text()
@@ -38,6 +38,10 @@ def read_table(path):
     if duplicates:
         raise MeasureError(f"{path}: repeated column {', '.join(duplicates)} "
                            f"(set wr_singlescale missing?)")
+
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
 
     rows = []
     for number, fields in lines[1:]:
@@ -69,8 +73,13 @@ def read_table(path):
 # ----------------------------------------------------------------------------
 
 def _waveform(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
+    if t is None or v is None:
+        raise MeasureError("waveform missing")
+    try:
+        t = np.asarray(t, dtype=float)
+        v = np.asarray(v, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("waveform holds a non-number") from None
     if t.ndim != 1 or v.shape != t.shape:
         raise MeasureError(f"time and value must be 1-D of one length, got {t.shape} and {v.shape}")
     if t.size < 2:
@@ -99,14 +108,19 @@ def crossings(t, v, level=0.0, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def frequency_ghz(t, v, t_from, min_periods=8):
+def _rising_after(t, v, level, t_from, min_periods):
     if min_periods < 1:
         raise MeasureError(f"min_periods must be at least 1, got {min_periods}")
-    times = crossings(t, v, 0.0, rising=True)
+    times = crossings(t, v, level, rising=True)
     times = times[times >= t_from]
     if times.size < min_periods + 1:
         raise MeasureError(f"{times.size} rising crossings after {t_from:g} s, "
                            f"{min_periods + 1} needed for {min_periods} periods")
+    return times
+
+
+def frequency_ghz(t, v, t_from, min_periods=8):
+    times = _rising_after(t, v, 0.0, t_from, min_periods)
     return float((times.size - 1) / (times[-1] - times[0]) / 1e9)
 
 
@@ -121,11 +135,7 @@ def swing(t, v, t_from):
 def min_period_swing(t, v, reference, t_from, min_periods=8):
     """Least peak-to-peak of V over the periods that REFERENCE's rising crossings bound."""
     t, v = _waveform(t, v)
-    times = crossings(t, reference, 0.0, rising=True)
-    times = times[times >= t_from]
-    if times.size < min_periods + 1:
-        raise MeasureError(f"{times.size} rising crossings after {t_from:g} s, "
-                           f"{min_periods + 1} needed for {min_periods} periods")
+    times = _rising_after(t, reference, 0.0, t_from, min_periods)
     least = math.inf
     for start, stop in zip(times, times[1:]):
         window = v[(t >= start) & (t <= stop)]
@@ -138,8 +148,8 @@ def min_period_swing(t, v, reference, t_from, min_periods=8):
 def start_time_ns(t, difference, vdd, t_enable, fraction=0.9):
     """Time from T_ENABLE until DIFFERENCE has reached FRACTION of VDD in both polarities, in ns.
 
-    The off-state clamps leave the converter outputs apart as soon as EN rises, so
-    one polarity alone would time the converter, not the ring's first full edge.
+    A stopped carrier path holds its two outputs apart, so one polarity alone
+    would time that static state, not the ring's first full edge.
     """
     t, difference = _waveform(t, difference)
     if not 0 < fraction <= 1 or vdd <= 0:
@@ -153,6 +163,153 @@ def start_time_ns(t, difference, vdd, t_enable, fraction=0.9):
             raise MeasureError(f"output never reaches {sign * level:+.3f} V after {t_enable:g} s")
         times.append(t[reached[0]])
     return float((max(times) - t_enable) * 1e9)
+
+
+def settled_start_ns(t, gp, gn, vdd, t_enable, t_stop, fraction=0.9, following=3):
+    """Time from T_ENABLE to the end of the first carrier period that starts a run of
+    FOLLOWING + 1 periods in which GP and GN both swing FRACTION of VDD, in ns.
+
+    The periods are bounded by the rising zero crossings of GP - GN between T_ENABLE
+    and T_STOP.
+    """
+    t, gp = _waveform(t, gp)
+    t, gn = _waveform(t, gn)
+    if not 0 < fraction <= 1 or not vdd > 0:
+        raise MeasureError(f"fraction {fraction} or supply {vdd} out of range")
+    if not t_stop > t_enable:
+        raise MeasureError(f"window {t_enable:g} s to {t_stop:g} s is empty")
+
+    times = crossings(t, gp - gn, 0.0, rising=True)
+    times = times[(times >= t_enable) & (times <= t_stop)]
+    level = fraction * vdd
+    full = []
+    for start, stop in zip(times, times[1:]):
+        window = (t >= start) & (t <= stop)
+        if np.count_nonzero(window) < 2:
+            raise MeasureError(f"period at {start:g} s holds fewer than 2 samples")
+        full.append(np.ptp(gp[window]) >= level and np.ptp(gn[window]) >= level)
+
+    for first in range(len(full) - following):
+        if all(full[first:first + following + 1]):
+            return float((times[first + 1] - t_enable) * 1e9)
+    raise MeasureError(f"GP and GN never swing {fraction:.0%} of VDD for "
+                       f"{following + 1} periods in a row after {t_enable:g} s")
+
+
+# ----------------------------------------------------------------------------
+# Duty cycle
+# ----------------------------------------------------------------------------
+
+def duty_cycle(t, v, level, t_from, min_periods=4):
+    """Share of time V is above LEVEL over whole periods of V after T_FROM."""
+    t, v = _waveform(t, v)
+    rising = _rising_after(t, v, level, t_from, min_periods)
+    falling = crossings(t, v, level, rising=False)
+    falling = falling[(falling > rising[0]) & (falling < rising[-1])]
+    if falling.size != rising.size - 1:
+        raise MeasureError(f"{falling.size} falling crossings inside "
+                           f"{rising.size - 1} periods")
+    return float(np.sum(falling - rising[:-1]) / (rising[-1] - rising[0]))
+
+
+def leg_duties(t, gp, gn, level, t_from, min_periods=4):
+    duty_p = duty_cycle(t, gp, level, t_from, min_periods)
+    duty_n = duty_cycle(t, gn, level, t_from, min_periods)
+    worst = duty_p if abs(duty_p - 0.5) >= abs(duty_n - 0.5) else duty_n
+    return {"duty_p": duty_p, "duty_n": duty_n,
+            "difference": abs(duty_p - duty_n), "worst": worst}
+
+
+def duty_faults(duty_p, duty_n, low=0.48, high=0.52, difference=0.02):
+    duties = {}
+    for name, duty in (("GP", duty_p), ("GN", duty_n)):
+        try:
+            duty = float(duty)
+        except (TypeError, ValueError):
+            raise MeasureError(f"{name} duty {duty!r} is not a number") from None
+        if not 0 <= duty <= 1:
+            raise MeasureError(f"{name} duty {duty} is outside 0 to 1")
+        duties[name] = duty
+
+    faults = []
+    for name, duty in duties.items():
+        if duty < low:
+            faults.append(f"{name} duty {duty * 100:.1f} % below {low * 100:g} %")
+        if duty > high:
+            faults.append(f"{name} duty {duty * 100:.1f} % above {high * 100:g} %")
+    apart = abs(duties["GP"] - duties["GN"])
+    if apart > difference:
+        faults.append(f"GP and GN duties {apart * 100:.1f} % apart, "
+                      f"more than {difference * 100:g} %")
+    return faults
+
+
+# ----------------------------------------------------------------------------
+# Tones and spurs
+# ----------------------------------------------------------------------------
+
+def tone_levels(t, v, f_base_hz, harmonics, t_from):
+    """Amplitude of V at k times F_BASE_HZ for every k in HARMONICS, as {k: volts}."""
+    t, v = _waveform(t, v)
+    try:
+        f_base = float(f_base_hz)
+    except (TypeError, ValueError):
+        raise MeasureError(f"base frequency {f_base_hz!r} is not a number") from None
+    if not math.isfinite(f_base) or f_base <= 0:
+        raise MeasureError(f"base frequency must be positive, got {f_base}")
+    harmonics = list(harmonics)
+    if not harmonics or not all(isinstance(k, (int, np.integer)) and k >= 1
+                                for k in harmonics):
+        raise MeasureError(f"harmonics must be positive integers, got {harmonics!r}")
+
+    period = 1 / f_base
+    start = max(float(t_from), float(t[0]))
+    count = int(math.floor((t[-1] - start) / period + 1e-9))
+    if count < 2:
+        raise MeasureError(f"{count} whole base periods after {t_from:g} s, at least 2 needed")
+
+    # Resample no coarser than the simulator's own median step, so sharp edges
+    # keep their place within a period.
+    per_period = max(64 * max(harmonics), int(math.ceil(period / np.median(np.diff(t)))))
+    size = count * per_period
+    samples = np.interp(start + np.arange(size) * (period / per_period), t, v)
+    samples -= samples.mean()
+
+    spectrum = np.fft.rfft(samples)
+    return {k: float(2 * abs(spectrum[k * count]) / size) for k in harmonics}
+
+
+def _db(ratio):
+    return 20 * math.log10(ratio) if ratio > 0 else -math.inf
+
+
+def spurs_dbc(t, v, f0_hz, t_from):
+    """(f0, 3 f0) components of V in dB relative to its 2 f0 carrier."""
+    levels = tone_levels(t, v, f0_hz, (1, 2, 3), t_from)
+
+    # Resampling and the mean leave rounding noise, so a carrier below 1e-9 of
+    # the waveform's peak counts as none.
+    peak = float(np.max(np.abs(np.asarray(v, dtype=float))))
+    if not levels[2] > 1e-9 * peak:
+        raise MeasureError(f"no carrier component at {2 * f0_hz / 1e9:g} GHz")
+    return _db(levels[1] / levels[2]), _db(levels[3] / levels[2])
+
+
+def is_double(f_carrier, f0, tolerance=0.01):
+    """True where F_CARRIER is twice F0 within TOLERANCE (relative)."""
+    try:
+        f_carrier = np.asarray(f_carrier, dtype=float)
+        f0 = np.asarray(f0, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("frequency is not a number") from None
+    for name, value in (("carrier", f_carrier), ("f0", f0)):
+        if value.size == 0 or not np.all(np.isfinite(value)) or np.any(value <= 0):
+            raise MeasureError(f"{name} frequency must be positive and finite, got {value}")
+    if not math.isfinite(tolerance) or tolerance < 0:
+        raise MeasureError(f"tolerance must be non-negative, got {tolerance}")
+
+    double = np.abs(f_carrier / (2 * f0) - 1) <= tolerance
+    return bool(double) if double.ndim == 0 else double
 
 
 # ----------------------------------------------------------------------------
@@ -190,38 +347,3 @@ def tune_range(points, fail_low=99.0, fail_high=0.0):
 
     freqs = [float(points[position][1]) for position in good]
     return min(freqs), max(freqs), ""
-
-
-# ----------------------------------------------------------------------------
-# Block power
-# ----------------------------------------------------------------------------
-
-def block_power_uw(vdd, currents):
-    try:
-        vdd = float(vdd)
-    except (TypeError, ValueError):
-        raise MeasureError(f"supply voltage {vdd!r} is not a number") from None
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise MeasureError(f"supply voltage must be positive, got {vdd}")
-    if not currents:
-        raise MeasureError("no block currents")
-    if "total" in currents:
-        raise MeasureError("'total' is reserved and cannot name a block")
-
-    # ngspice gives a source that delivers current a negative branch current.
-    # The power is taken as the magnitude of VDD times that current, so a block
-    # whose reading is slightly positive from solver noise counts the same way.
-    power = {}
-    for block, current in currents.items():
-        if current is None:
-            raise MeasureError(f"block {block}: no current")
-        try:
-            current = float(current)
-        except (TypeError, ValueError):
-            raise MeasureError(f"block {block}: current {current!r} is not a number") from None
-        if not math.isfinite(current):
-            raise MeasureError(f"block {block}: current is {current}")
-        power[block] = abs(vdd * current) * 1e6
-
-    power["total"] = sum(power.values())
-    return power

@@ -32,19 +32,21 @@ def test_patch_applies_to_a_copy(patch, tmp_path):
     assert "offset" not in result.stdout and "fuzz" not in result.stdout
 
 
-def test_tail_shrunk_changes_only_the_first_stage_tail(tmp_path):
+def test_tail_shrunk_changes_only_stage_0_main_tails(tmp_path):
     patch = REPO / "tests" / "faults" / "tail_shrunk.patch"
     copy = _copy(tmp_path)
     subprocess.run(["patch", "-p1", "--batch", "-i", str(patch)], cwd=copy, check=True,
                    capture_output=True)
     from mastro.netlist import read_leaf
-    normal = read_leaf(copy / "schematic" / "delay_cell.spice", "delay_cell")
-    shrunk = read_leaf(copy / "schematic" / "delay_cell_shrunk.spice", "delay_cell_shrunk")
+    normal = read_leaf(copy / "schematic" / "ring_stage.spice", "ring_stage")
+    shrunk = read_leaf(copy / "schematic" / "ring_stage_shrunk.spice", "ring_stage_shrunk")
     assert normal.ports == shrunk.ports
     changed = [(a, b) for a, b in zip(normal.devices, shrunk.devices) if a != b]
-    assert len(normal.devices) == len(shrunk.devices) and len(changed) == 1
-    before, after = changed[0]
-    assert before.name == after.name == "XM3"
-    assert after.w == pytest.approx(before.w / 2) and after.l == before.l
-    assert 'STAGES     = ("delay_cell_shrunk", "delay_cell", "delay_cell")' in (
-        copy / "mastro" / "blocks" / "synth.py").read_text()
+    assert len(normal.devices) == len(shrunk.devices)
+    assert sorted(before.name for before, _ in changed) == ["XM13", "XM14"]
+    for before, after in changed:
+        assert after.w == pytest.approx(before.w / 4) and after.l == before.l
+        assert before.g == after.g == "VBN"
+
+    ring = read_leaf(copy / "schematic" / "quad_ring.spice", "quad_ring")
+    assert [instance.cell for instance in ring.instances] == ["ring_stage_shrunk", "ring_stage"]

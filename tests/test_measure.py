@@ -8,8 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mastro.measure import (MeasureError, block_power_uw, crossings, frequency_ghz,
-                            read_table, swing, tune_range)
+from mastro.measure import (MeasureError, crossings, duty_cycle, duty_faults,
+                            frequency_ghz, is_double, leg_duties, read_table,
+                            settled_start_ns, spurs_dbc, swing, tone_levels, tune_range)
 
 FIXTURES = Path(__file__).parent / "fixtures"
 HEADER   = " time            v(a)            v(b)           \n"
@@ -24,6 +25,17 @@ def write(tmp_path, text, name="table.txt"):
 def sine(freq, phase, stop, step=1e-12):
     t = np.arange(0.0, stop, step)
     return t, np.sin(2 * math.pi * freq * t + phase)
+
+
+def square(freq, duty, stop, step=0.5e-12, edge=4e-12):
+    """A +-1 square wave rising through 0 at t = k / freq.
+
+    Its edges are straight ramps of EDGE spanning several samples, so linear
+    interpolation puts every crossing exactly where it belongs.
+    """
+    t = np.arange(0.0, stop, step)
+    offset = (t * freq - duty / 2 + 0.5) % 1.0 - 0.5
+    return t, np.clip((duty / 2 - np.abs(offset)) * 2 / (edge * freq), -1.0, 1.0)
 
 
 # ----------------------------------------------------------------------------
@@ -101,6 +113,12 @@ def test_read_table_binary(tmp_path):
 def test_read_table_one_row(tmp_path):
     with pytest.raises(MeasureError, match="at least 2"):
         read_table(write(tmp_path, HEADER + " 0 0 0\n"))
+
+
+def test_read_table_missing_column(tmp_path):
+    read_table(write(tmp_path, HEADER + " 0 0 0\n 1e-12 0.5 0.25\n"), ("v(a)", "v(b)"))
+    with pytest.raises(MeasureError, match=r"no column v\(c\)"):
+        read_table(write(tmp_path, HEADER + " 0 0 0\n 1e-12 0.5 0.25\n"), ("v(a)", "v(c)"))
 
 
 def test_read_table_two_rows(tmp_path):
@@ -246,35 +264,6 @@ def test_tune_range_ok_point_without_frequency(freq):
 
 
 # ----------------------------------------------------------------------------
-# Block power
-# ----------------------------------------------------------------------------
-
-def test_block_power_sign_and_total():
-    power = block_power_uw(1.2, {"ring": -2.0e-6, "dca": -0.5e-6, "bias": 1.0e-9})
-    assert power["ring"] == pytest.approx(2.4)
-    assert power["dca"] == pytest.approx(0.6)
-    assert power["bias"] == pytest.approx(0.0012)
-    assert power["total"] == pytest.approx(3.0012)
-
-
-def test_block_power_empty():
-    with pytest.raises(MeasureError):
-        block_power_uw(1.2, {})
-
-
-@pytest.mark.parametrize("current", [None, float("nan")])
-def test_block_power_missing_current(current):
-    with pytest.raises(MeasureError):
-        block_power_uw(1.2, {"ring": -1e-6, "dca": current})
-
-
-@pytest.mark.parametrize("vdd", [0.0, -1.2])
-def test_block_power_bad_supply(vdd):
-    with pytest.raises(MeasureError):
-        block_power_uw(vdd, {"ring": -1e-6})
-
-
-# ----------------------------------------------------------------------------
 # Period swing and start time
 # ----------------------------------------------------------------------------
 
@@ -312,3 +301,192 @@ def test_start_time_needs_both_polarities():
         start_time_ns(t, np.clip(difference, -1.2, 1.07), 1.2, 1.0e-9)
     with pytest.raises(MeasureError):
         start_time_ns(t, difference * 0.5, 1.2, 1.0e-9)
+
+
+def _legs(amplitudes_p, amplitudes_n, period=250e-12, step=1e-12, vdd=1.2):
+    """GP and GN about VDD/2, period k having swings amplitudes_p[k] and amplitudes_n[k] of VDD."""
+    t = np.arange(0, period * len(amplitudes_p), step)
+    k = np.minimum((t // period).astype(int), len(amplitudes_p) - 1)
+    shape = np.clip(3 * np.sin(2 * np.pi * t / period), -1, 1)
+    gp = vdd / 2 * (1 + np.array(amplitudes_p)[k] * shape)
+    gn = vdd / 2 * (1 - np.array(amplitudes_n)[k] * shape)
+    return t, gp, gn
+
+
+def test_settled_start_needs_four_full_periods_in_a_row():
+    # rising crossings at k * 250 ps; periods 1 to 9 are bounded and the run
+    # 6, 7, 8, 9 is the first, so the start is the end of period 6 at 1.75 ns
+    swings = [0.5, 0.89, 0.91, 0.91, 0.91, 0.89, 0.91, 0.91, 0.91, 0.91, 0.91]
+    t, gp, gn = _legs(swings, swings)
+    assert settled_start_ns(t, gp, gn, 1.2, 0.1e-9, t[-1]) == pytest.approx(1.65, abs=0.002)
+
+
+@pytest.mark.parametrize("weak", ["gp", "gn"])
+def test_settled_start_needs_both_gates(weak):
+    full = [0.91] * 11
+    short = [0.91, 0.91, 0.91, 0.91, 0.89, 0.91, 0.91, 0.91, 0.89, 0.91, 0.91]
+    t, gp, gn = _legs(short, full) if weak == "gp" else _legs(full, short)
+    with pytest.raises(MeasureError, match="never"):
+        settled_start_ns(t, gp, gn, 1.2, 0.0, t[-1])
+
+
+# ----------------------------------------------------------------------------
+# Duty cycle
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("duty", [0.45, 0.55])
+def test_duty_cycle_of_known_square(duty):
+    t, v = square(4e9, duty, 5e-9)
+    assert duty_cycle(t, v, 0.0, 1e-9) == pytest.approx(duty, abs=1e-4)
+    assert duty_cycle(t, 0.6 + 0.6 * v, 0.6, 1e-9) == pytest.approx(duty, abs=1e-4)
+
+
+def test_duty_cycle_counts_whole_periods_only():
+    # 4 GHz from 1 ns to 2.1 ns holds 4 whole periods
+    t, v = square(4e9, 0.45, 2.1e-9)
+    assert duty_cycle(t, v, 0.0, 1e-9, min_periods=4) == pytest.approx(0.45, abs=1e-4)
+    with pytest.raises(MeasureError, match="5 rising"):
+        duty_cycle(t, v, 0.0, 1e-9, min_periods=5)
+
+
+@pytest.mark.parametrize("order", ["gp_worse", "gn_worse"])
+def test_leg_duties_worse_gate(order):
+    t, low = square(4e9, 0.47, 5e-9)
+    _, high = square(4e9, 0.52, 5e-9)
+    gp, gn = (low, high) if order == "gp_worse" else (high, low)
+    duties = leg_duties(t, gp, gn, 0.0, 1e-9)
+    assert duties["worst"] == pytest.approx(0.47, abs=1e-4)
+    assert duties["difference"] == pytest.approx(0.05, abs=1e-4)
+    assert duties["duty_p"] == pytest.approx(0.47 if order == "gp_worse" else 0.52, abs=1e-4)
+
+
+@pytest.mark.parametrize("duty_p, duty_n, fault", [
+    (0.479, 0.49,  "GP duty 47.9 % below"),
+    (0.481, 0.49,  None),
+    (0.519, 0.51,  None),
+    (0.521, 0.51,  "GP duty 52.1 % above"),
+    (0.49,  0.479, "GN duty 47.9 % below"),
+    (0.505, 0.521, "GN duty 52.1 % above"),
+    (0.485, 0.504, None),
+    (0.485, 0.506, "2.1 % apart"),
+])
+def test_duty_faults_just_past_each_limit(duty_p, duty_n, fault):
+    faults = duty_faults(duty_p, duty_n)
+    if fault is None:
+        assert faults == []
+    else:
+        assert len(faults) == 1 and fault in faults[0]
+
+
+def test_duty_faults_at_the_bounds_pass():
+    assert duty_faults(0.48, 0.49) == [] and duty_faults(0.52, 0.51) == []
+
+
+@pytest.mark.parametrize("duty", [float("nan"), None, "half", -0.1, 1.2])
+def test_duty_faults_rejects_a_bad_duty(duty):
+    with pytest.raises(MeasureError):
+        duty_faults(0.5, duty)
+    with pytest.raises(MeasureError):
+        duty_faults(duty, 0.5)
+
+
+# ----------------------------------------------------------------------------
+# Tones, spurs and the 2 f0 check
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("duty", [0.45, 0.55])
+def test_tone_levels_of_known_square(duty):
+    # a +-1 square wave of duty d has harmonic n at (4 / n pi) |sin(n pi d)|, so
+    # its second harmonic is |cos(pi d)| of its fundamental
+    t, v = square(4e9, duty, 5e-9)
+    levels = tone_levels(t, v, 2e9, (1, 2, 3, 4), 1e-9)
+    assert levels[2] == pytest.approx(4 / math.pi * math.sin(math.pi * duty), rel=0.02)
+    assert levels[4] / levels[2] == pytest.approx(abs(math.cos(math.pi * duty)), rel=0.02)
+    assert levels[1] < 1e-3 * levels[2] and levels[3] < 1e-3 * levels[2]
+
+
+def test_tone_levels_needs_two_base_periods():
+    t, v = square(4e9, 0.5, 5e-9)
+    # the record ends at 5 ns less one step
+    assert set(tone_levels(t, v, 2e9, (2,), 3.9e-9)) == {2}
+    with pytest.raises(MeasureError, match="1 whole"):
+        tone_levels(t, v, 2e9, (2,), 4.1e-9)
+
+
+@pytest.mark.parametrize("level_dbc", [-20.0, -35.0])
+def test_spur_of_known_level(level_dbc):
+    t, carrier = square(4e9, 0.5, 5e-9)
+    spur = 4 / math.pi * 10 ** (level_dbc / 20) * np.sin(2 * math.pi * 2e9 * t + 0.4)
+    spur_f0, spur_3f0 = spurs_dbc(t, carrier + spur, 2e9, 1e-9)
+    assert spur_f0 == pytest.approx(level_dbc, abs=0.5)
+    assert spur_3f0 < -60
+
+
+def test_spurs_without_a_carrier():
+    t = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(MeasureError, match="no carrier"):
+        spurs_dbc(t, np.full_like(t, 0.6), 2e9, 1e-9)
+
+
+@pytest.mark.parametrize("ratio, double", [
+    (1.009, True), (1.011, False), (0.991, True), (0.989, False),
+])
+def test_is_double_just_past_the_limit(ratio, double):
+    assert is_double(4e9 * ratio, 2e9) is double
+    assert is_double(np.array([4e9, 4e9 * ratio]), 2e9).tolist() == [True, double]
+
+
+@pytest.mark.parametrize("frequency", [0.0, -2e9, float("nan"), float("inf"), None])
+def test_is_double_rejects_a_bad_frequency(frequency):
+    with pytest.raises(MeasureError):
+        is_double(frequency, 2e9)
+    with pytest.raises(MeasureError):
+        is_double(4e9, frequency)
+
+
+# ----------------------------------------------------------------------------
+# Bad waveforms
+# ----------------------------------------------------------------------------
+
+def _settled(t, v):
+    gn = None if v is None else -np.asarray(v)
+    return settled_start_ns(t, v, gn, 1.2, 0.0, 5e-9)
+
+
+MEASURES = {
+    "duty_cycle":   lambda t, v: duty_cycle(t, v, 0.0, 0.0),
+    "leg_duties":   lambda t, v: leg_duties(t, v, v, 0.0, 0.0),
+    "tone_levels":  lambda t, v: tone_levels(t, v, 2e9, (1, 2), 0.0),
+    "spurs_dbc":    lambda t, v: spurs_dbc(t, v, 2e9, 0.0),
+    "settled":      _settled,
+}
+
+
+def _missing(t, v):
+    return t, None
+
+
+def _nan(t, v):
+    v = v.copy()
+    v[100] = np.nan
+    return t, v
+
+
+def _time_backwards(t, v):
+    t = t.copy()
+    t[100], t[101] = t[101], t[100]
+    return t, v
+
+
+def _one_sample(t, v):
+    return t[:1], v[:1]
+
+
+@pytest.mark.parametrize("garble", [_missing, _nan, _time_backwards, _one_sample],
+                         ids=lambda g: g.__name__.strip("_"))
+@pytest.mark.parametrize("measure", MEASURES, ids=str)
+def test_bad_waveform_fails(measure, garble):
+    t, v = square(4e9, 0.5, 5e-9)
+    MEASURES[measure](t, v)
+    with pytest.raises(MeasureError):
+        MEASURES[measure](*garble(t, v))

@@ -1,0 +1,49 @@
+* ============================================================================
+* ring_stage.spice                  starved latched stage of the ring
+* ============================================================================
+
+.subckt ring_stage INP INN OUTP OUTN VBN VBP EN ENB VDD VSS
+
+* main inverters
+XM1  OUTP INP  HM1  VDD sg13_lv_pmos w=9u    l=0.13u ng=5  m=1
+XM2  OUTP INP  LM1  VSS sg13_lv_nmos w=4.5u  l=0.13u ng=3  m=1
+XM3  OUTN INN  HM2  VDD sg13_lv_pmos w=9u    l=0.13u ng=5  m=1
+XM4  OUTN INN  LM2  VSS sg13_lv_nmos w=4.5u  l=0.13u ng=3  m=1
+
+* latch
+XM5  OUTP OUTN HL1  VDD sg13_lv_pmos w=5.85u l=0.13u ng=3  m=1
+XM6  OUTP OUTN LL1  VSS sg13_lv_nmos w=2.9u  l=0.13u ng=2  m=1
+XM7  OUTN OUTP HL2  VDD sg13_lv_pmos w=5.85u l=0.13u ng=3  m=1
+XM8  OUTN OUTP LL2  VSS sg13_lv_nmos w=2.9u  l=0.13u ng=2  m=1
+
+* starving heads
+* Fully on at the top of VCTRL they cap the ring below the speed of the chains,
+* so the tuning range ends where the ring saturates and never in a gap.
+XM9  HM1  VBP  VDD  VDD sg13_lv_pmos w=30u   l=0.13u ng=15 m=1
+XM10 HM2  VBP  VDD  VDD sg13_lv_pmos w=30u   l=0.13u ng=15 m=1
+XM11 HL1  VBP  VDD  VDD sg13_lv_pmos w=20u   l=0.13u ng=10 m=1
+XM12 HL2  VBP  VDD  VDD sg13_lv_pmos w=20u   l=0.13u ng=10 m=1
+
+* starving tails
+XM13 LM1  VBN  VSS  VSS sg13_lv_nmos w=15u   l=0.13u ng=8  m=1
+XM14 LM2  VBN  VSS  VSS sg13_lv_nmos w=15u   l=0.13u ng=8  m=1
+XM15 LL1  VBN  VSS  VSS sg13_lv_nmos w=10u   l=0.13u ng=5  m=1
+XM16 LL2  VBN  VSS  VSS sg13_lv_nmos w=10u   l=0.13u ng=5  m=1
+
+* off-state clamps: OUTP low and OUTN high
+XM17 OUTP ENB  VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1  m=1
+XM18 OUTN EN   VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u ng=1  m=1
+
+* Every starving rail is clamped to the level of the output it serves, so
+* no rail floats and none can drive a current with EN low. The output clamps
+* set those levels in both stages, whichever way the inputs sit.
+XM19 HM1  ENB  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1  m=1
+XM20 LM1  ENB  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1  m=1
+XM21 HL1  ENB  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1  m=1
+XM22 LL1  ENB  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1  m=1
+XM23 HM2  EN   VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1  m=1
+XM24 LM2  EN   VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1  m=1
+XM25 HL2  EN   VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1  m=1
+XM26 LL2  EN   VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1  m=1
+
+.ends ring_stage

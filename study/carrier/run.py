@@ -1,0 +1,454 @@
+#!/usr/bin/env python3
+# ============================================================================
+# run.py                            carrier path study driver
+# ============================================================================
+
+import argparse
+import importlib.util
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from mastro.measure import MeasureError, crossings, duty_cycle, read_table  # noqa: E402
+
+NETLIST   = ROOT / "build" / "netlist" / "carrier.spice"
+BENCHES   = ROOT / "benches"
+BUILD     = ROOT / "build" / "study" / "carrier"
+SPICEINIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+WORKERS   = int(os.environ.get("STUDY_WORKERS", "6"))
+CHANNEL   = 3.9936      # GHz
+
+_spec = importlib.util.spec_from_file_location("tune_post", BENCHES / "tune_post.py")
+tune_post = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(tune_post)
+
+# ----------------------------------------------------------------------------
+# Corners and wire estimates
+# ----------------------------------------------------------------------------
+
+CORNERS = {
+    "tt":      ("mos_tt", 1.20,  27),
+    "ss_hot":  ("mos_ss", 1.08,  85),
+    "ff_cold": ("mos_ff", 1.32, -40),
+    "tt_108":  ("mos_tt", 1.08,  27),
+    "ff_hot":  ("mos_ff", 1.32,  85),
+}
+
+# compact-layout estimates: 5 fF on a ring node, 3 fF on every other signal node
+RING_WIRE  = 5e-15
+OTHER_WIRE = 3e-15
+RING_NODES = ("i", "ib", "q", "qb")
+OTHER_NODES = (
+    ["bi", "bib", "bq", "bqb", "dp", "dn", "gp", "gn"]
+    + [f"xb{phase}.b{k}" for phase in ("i", "ib", "q", "qb") for k in (1, 2)]
+    + [f"xch{side}.n{k}" for side in "pn" for k in range(1, 6)])
+
+
+def wire_lines(scale=1.0):
+    lines = ["* wire estimates"]
+    for node in RING_NODES:
+        lines.append(f"CW_{node} xdut.{node} 0 {RING_WIRE * scale:g}")
+    for node in OTHER_NODES:
+        lines.append(f"CW_{node.replace('.', '_')} xdut.{node} 0 {OTHER_WIRE * scale:g}")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Netlist variants
+# ----------------------------------------------------------------------------
+
+def scaled_subckt(text, name, new_name, factor, devices=None):
+    """Copy subcircuit NAME as NEW_NAME with the widths of DEVICES (all if None) scaled."""
+    match = re.search(rf"^\.subckt {name} .*?^\.ends {name}\s*$", text, re.M | re.S)
+    if not match:
+        raise SystemExit(f"no subcircuit {name} in the netlist")
+    body = match.group(0).replace(f".subckt {name} ", f".subckt {new_name} ", 1)
+    body = body.replace(f".ends {name}", f".ends {new_name}")
+
+    def scale(line):
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("XM"):
+            return line
+        if devices is not None and fields[0].upper() not in devices:
+            return line
+        return re.sub(r"\bw=([0-9.]+)u", lambda m: f"w={float(m.group(1)) * factor:.4g}u", line)
+
+    return "\n".join(scale(line) for line in body.splitlines())
+
+
+# one half of a stage: the main and latch inverters driving OUTP and their starving pairs
+HALF_STAGE = {"XM1", "XM2", "XM5", "XM6", "XM9", "XM11", "XM13", "XM15"}
+
+
+def netlist_variant(skew=None, factor=1.0):
+    """The carrier netlist, with one stage, half-stage or phase buffer wider by FACTOR."""
+    text = NETLIST.read_text()
+    if skew is None:
+        return text
+    if skew in ("stage", "half"):
+        extra = scaled_subckt(text, "ring_stage", "ring_stage_skew", factor,
+                              None if skew == "stage" else HALF_STAGE)
+        text = text.replace("X0 QB Q  I  IB VBN VBP EN ENB VDD VSS ring_stage",
+                            "X0 QB Q  I  IB VBN VBP EN ENB VDD VSS ring_stage_skew")
+    elif skew == "buffer":
+        extra = scaled_subckt(text, "phase_buffer", "phase_buffer_skew", factor)
+        text = text.replace("XBI   IB  BI  VDD VSS phase_buffer", "XBI   IB  BI  VDD VSS phase_buffer_skew")
+    else:
+        raise SystemExit(f"unknown skew {skew}")
+    if "_skew" not in text:
+        raise SystemExit(f"skew {skew} did not reach the netlist")
+    return extra + "\n\n" + text
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def bench_body(name, vdd):
+    """A bench deck of benches/ without its title, with {vdd} filled in."""
+    lines = (BENCHES / f"{name}.sp").read_text().splitlines()[1:]
+    return "\n".join(lines).replace("{vdd}", f"{vdd:g}")
+
+
+def header(corner, netlist, title, mismatch=False):
+    model, _, temp = CORNERS[corner]
+    if mismatch:
+        model += "_mismatch"
+    return f"* carrier study: {title}\n.lib cornerMOSlv.lib {model}\n.temp {temp}\n{netlist}\n"
+
+
+def point_deck(corner, netlist, vctrl, stop_ns, wires, nodes, title, mismatch=False):
+    """EN stepped at 0.2 ns at one VCTRL, waveforms of NODES written to run.txt."""
+    vdd = CORNERS[corner][1]
+    probes = " ".join(f"v(xdut.{node})" for node in nodes)
+    return header(corner, netlist, title, mismatch) + f"""
+Vdd   vdd   0 {vdd}
+Ven   en    0 pwl(0 0 0.2n 0 0.22n {vdd})
+Vctrl vctrl 0 {vctrl:.4f}
+Xdut vdd 0 en vctrl lp ln carrier
+Clp lp 0 150f
+Cln ln 0 150f
+{wires}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2p {stop_ns:.4g}n 0 5p
+wrdata run.txt {probes} v(vctrl) v(vdd) i(vdd)
+quit
+.endc
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+# Running
+# ----------------------------------------------------------------------------
+
+def run(folder, text, seed=None):
+    """Run one deck in its own folder; returns (stdout, CPU seconds)."""
+    folder = BUILD / folder
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    init = SPICEINIT.read_text()
+    if seed is not None:
+        init += f"\nset rndseed={seed}\n"
+    (folder / ".spiceinit").write_text(init)
+    (folder / "deck.sp").write_text(text)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+
+    # CPU time of this run alone, read by GNU time because the runs overlap
+    result = subprocess.run(["/usr/bin/time", "-f", "cpu %U %S", "-o", "cpu.txt",
+                             "ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=3600)
+    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SystemExit(f"ngspice failed in {folder}, see ngspice.log")
+    user, system = (float(x) for x in (folder / "cpu.txt").read_text().split()[-2:])
+    return folder, user + system
+
+
+def parallel(jobs):
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(*job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+# ----------------------------------------------------------------------------
+# Measurements of one point
+# ----------------------------------------------------------------------------
+
+def point_figures(folder, vdd):
+    """The tune bench's figures of one run, plus supply current and start."""
+    table = read_table(folder / "run.txt")
+    try:
+        record = tune_post.measure(table, vdd)
+    except MeasureError as error:
+        return {"ok": False, "why": str(error)}
+    t = table["time"]
+    window = t >= record["start"]
+    record["current_ma"] = -float(np.mean(table["i(vdd)"][window])) * 1e3
+    record["ok"] = not record["faults"]
+    if "v(xdut.dp)" in table:
+        start = record["start"]
+        record["duty_dp"] = duty_cycle(t, table["v(xdut.dp)"], vdd / 2, start)
+        record["duty_dn"] = duty_cycle(t, table["v(xdut.dn)"], vdd / 2, start)
+    return record
+
+
+def window_ns(vctrl):
+    """Run length of one sweep point; the low points start late at ss_hot."""
+    if vctrl < 0.45:
+        return 24.0
+    return 14.0 if vctrl < 0.6 else 8.0
+
+
+# ----------------------------------------------------------------------------
+# Studies
+# ----------------------------------------------------------------------------
+
+GRID = [round(0.30 + 0.05 * k, 2) for k in range(21)]
+NODES = ("gp", "gn", "i", "ib", "dp", "dn")
+
+
+def sweep(corner, wires=True, grid=None, netlist=None):
+    vdd = CORNERS[corner][1]
+    grid = [v for v in (grid or GRID) if v <= vdd + 1e-6]
+    netlist = netlist or NETLIST.read_text()
+    wire = wire_lines() if wires else ""
+    tag = "wire" if wires else "bare"
+    jobs = [(run, f"range/{tag}/{corner}/{vctrl:.2f}",
+             point_deck(corner, netlist, vctrl, window_ns(vctrl), wire, NODES,
+                        f"{corner} VCTRL {vctrl}"))
+            for vctrl in grid]
+    results = parallel(jobs)
+    rows = []
+    for vctrl, (folder, seconds) in zip(grid, results):
+        record = point_figures(folder, vdd)
+        record["vctrl"] = vctrl
+        record["cpu_s"] = seconds
+        rows.append(record)
+    return rows
+
+
+def print_range(corner, rows):
+    vdd = CORNERS[corner][1]
+    print(f"{corner} ({vdd} V)\n")
+    head = ["VCTRL V", "f GHz", "f0 GHz", "swing %", "GP %", "GN %", "diff %",
+            "f0 dBc", "3f0 dBc", "start ns", "I mA"]
+    widths = [8, 7, 7, 8, 6, 6, 7, 7, 8, 9, 6]
+    rule = " ".join("=" * w for w in widths)
+    print(rule)
+    print(" ".join(h.ljust(w) for h, w in zip(head, widths)))
+    print(rule)
+    for row in rows:
+        if not row.get("frequency"):
+            cells = [f"{row['vctrl']:.2f}", "stops"] + ["-"] * 9
+        else:
+            duties = row["duties"]
+            spurs = row["spurs"] or (math.nan, math.nan)
+            mark = "" if row["ok"] else "x"
+            cells = [f"{row['vctrl']:.2f}", f"{row['frequency']:.3f}{mark}", f"{row['f0']:.3f}",
+                     f"{row['swing'] * 100:.1f}", f"{duties['duty_p'] * 100:.2f}",
+                     f"{duties['duty_n'] * 100:.2f}", f"{duties['difference'] * 100:.2f}",
+                     f"{spurs[0]:.1f}", f"{spurs[1]:.1f}", f"{(row['start'] - 0.21e-9) * 1e9:.2f}",
+                     f"{row['current_ma']:.2f}"]
+        print(" ".join(c.ljust(w) for c, w in zip(cells, widths)))
+    print(rule)
+    low, high, why = tune_post.tune_range((r["vctrl"], r.get("frequency"), r["ok"]) for r in rows)
+    print(f"\nrange: {low:.3f} GHz to {high:.3f} GHz" if not why else f"\nrange fails: {why}")
+    print()
+    return low, high
+
+
+def vctrl_for(rows, target=CHANNEL):
+    """VCTRL at TARGET GHz by linear interpolation between the good points around it."""
+    good = [(r["vctrl"], r["frequency"]) for r in rows if r["ok"]]
+    for (v0, f0), (v1, f1) in zip(good, good[1:]):
+        if f0 <= target <= f1:
+            return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+    raise SystemExit(f"no good points around {target} GHz")
+
+
+def command_range(args):
+    for corner in args.corners:
+        rows = sweep(corner, wires=not args.bare)
+        print_range(corner, rows)
+        print(f"VCTRL for {CHANNEL} GHz: {vctrl_for(rows):.4f} V\n" if any(
+            r["ok"] and r["frequency"] > CHANNEL for r in rows) else "")
+
+
+SKEWS = (("stage", 1.01), ("stage", 1.05), ("half", 1.01), ("half", 1.05),
+         ("buffer", 1.01), ("buffer", 1.05))
+
+
+def command_skew(args):
+    for corner in args.corners:
+        vdd = CORNERS[corner][1]
+        rows = sweep(corner, grid=[round(0.5 + 0.05 * k, 2) for k in range(9)])
+        vctrl = vctrl_for(rows)
+        cases = [(None, 1.0)] + list(SKEWS)
+        jobs = [(run, f"skew/{corner}/{name or 'none'}_{factor:.2f}",
+                 point_deck(corner, netlist_variant(name, factor), vctrl, 8.0, wire_lines(), NODES,
+                            f"{corner} skew {name} {factor}"))
+                for name, factor in cases]
+        results = parallel(jobs)
+        print(f"{corner} ({vdd} V), VCTRL {vctrl:.4f} V\n")
+        head = ["skew", "f GHz", "GP %", "GN %", "diff %", "DP-DN %", "gain", "f0 dBc", "3f0 dBc"]
+        widths = [12, 7, 7, 7, 7, 8, 6, 7, 8]
+        rule = " ".join("=" * w for w in widths)
+        print(rule)
+        print(" ".join(h.ljust(w) for h, w in zip(head, widths)))
+        print(rule)
+        for (name, factor), (folder, _) in zip(cases, results):
+            row = point_figures(folder, vdd)
+            label = "none" if name is None else f"{name} {100 * (factor - 1):.0f} %"
+            if not row.get("frequency"):
+                print(label.ljust(12), row.get("why", "stops"))
+                continue
+            duties = row["duties"]
+            input_diff = (row["duty_dp"] - row["duty_dn"]) * 100
+            output_diff = (duties["duty_p"] - duties["duty_n"]) * 100
+            gain = output_diff / input_diff if abs(input_diff) > 0.05 else math.nan
+            spurs = row["spurs"] or (math.nan, math.nan)
+            cells = [label, f"{row['frequency']:.3f}", f"{duties['duty_p'] * 100:.2f}",
+                     f"{duties['duty_n'] * 100:.2f}", f"{output_diff:+.2f}", f"{input_diff:+.2f}",
+                     f"{gain:.2f}", f"{spurs[0]:.1f}", f"{spurs[1]:.1f}"]
+            print(" ".join(c.ljust(w) for c, w in zip(cells, widths)))
+        print(rule)
+        print()
+
+
+def command_mc(args):
+    corner = args.corners[0]
+    vdd = CORNERS[corner][1]
+    rows = sweep(corner, grid=[round(0.5 + 0.05 * k, 2) for k in range(9)])
+    vctrl = vctrl_for(rows)
+    netlist = NETLIST.read_text()
+    seeds = [1000 + k for k in range(args.samples)]
+    jobs = [(run, f"mc/{corner}/{seed}",
+             point_deck(corner, netlist, vctrl, 8.0, wire_lines(), NODES, f"{corner} seed {seed}",
+                        mismatch=True), seed)
+            for seed in seeds]
+    results = parallel(jobs)
+    records = []
+    for seed, (folder, _) in zip(seeds, results):
+        row = point_figures(folder, vdd)
+        if not row.get("frequency"):
+            print(f"seed {seed}: {row.get('why')}")
+            continue
+        duties = row["duties"]
+        spurs = row["spurs"] or (math.nan, math.nan)
+        records.append((seed, row["frequency"], duties["duty_p"] * 100, duties["duty_n"] * 100,
+                        abs(duties["duty_p"] - duties["duty_n"]) * 100, spurs[0], spurs[1]))
+    data = np.array([r[1:] for r in records])
+    print(f"{corner} ({vdd} V), VCTRL {vctrl:.4f} V, {len(records)} of {len(seeds)} samples "
+          f"measured, seeds {seeds[0]} to {seeds[-1]}\n")
+    names = ["carrier GHz", "GP duty %", "GN duty %", "duty difference %", "f0 spur dBc", "3 f0 spur dBc"]
+    worst = [None, "far", "far", "max", "max", "max"]
+    head = ["figure", "mean", "sigma", "worst", "budget"]
+    budgets = ["", "48 to 52", "48 to 52", "2", "-25", "-25"]
+    widths = [18, 8, 7, 8, 9]
+    rule = " ".join("=" * w for w in widths)
+    print(rule)
+    print(" ".join(h.ljust(w) for h, w in zip(head, widths)))
+    print(rule)
+    for column, name in enumerate(names):
+        values = data[:, column]
+        if worst[column] == "far":
+            extreme = values[np.argmax(np.abs(values - 50))]
+        elif worst[column] == "max":
+            extreme = values.max()
+        else:
+            extreme = math.nan
+        cells = [name, f"{values.mean():.3f}", f"{values.std(ddof=1):.3f}",
+                 "-" if math.isnan(extreme) else f"{extreme:.3f}", budgets[column]]
+        print(" ".join(c.ljust(w) for c, w in zip(cells, widths)))
+    print(rule)
+    inside = sum(1 for r in records if 48 <= r[2] <= 52 and 48 <= r[3] <= 52 and r[4] <= 2
+                 and r[5] <= -25 and r[6] <= -25)
+    print(f"\nsamples inside every budget: {inside} of {len(records)}\n")
+
+
+def command_off(args):
+    """Operating point with EN low: every node of the carrier against the rails."""
+    for corner in args.corners:
+        vdd = CORNERS[corner][1]
+        text = header(corner, NETLIST.read_text(), f"{corner} off state") + f"""
+Vdd   vdd   0 {vdd}
+Ven   en    0 0
+Vctrl vctrl 0 {vdd}
+Xdut vdd 0 en vctrl lp ln carrier
+.control
+set num_threads=1
+op
+print all
+quit
+.endc
+.end
+"""
+        folder, _ = run(f"off/{corner}", text)
+        log = (folder / "ngspice.log").read_text()
+        values = {}
+        for line in log.splitlines():
+            match = re.match(r"^\s*(xdut\.[\w.]+|v\(xdut\.[\w.]+\))\s*=\s*([-+0-9.eE]+)", line)
+            if match:
+                values[match.group(1)] = float(match.group(2))
+        if not values:
+            raise SystemExit(f"no node voltages in {folder}/ngspice.log")
+        far = {name: value for name, value in values.items()
+               if min(abs(value), abs(value - vdd)) > 0.05 * vdd}
+        print(f"{corner}: {len(values)} nodes, {len(far)} farther than 5 % of VDD from a rail")
+        for name, value in sorted(far.items()):
+            print(f"    {name} = {value:.4f} V")
+        print()
+
+
+def command_cost(args):
+    """Simulated ns and CPU seconds of each bench at each corner, on the schematic."""
+    netlist = NETLIST.read_text()
+    print("bench    corner   simulated ns  CPU s")
+    for corner in args.corners:
+        vdd = CORNERS[corner][1]
+        for name in ("tune", "startup", "leak"):
+            folder, seconds = run(f"cost/{corner}/{name}", header(corner, netlist, name)
+                                  + bench_body(name, vdd))
+            simulated = 0.0
+            log = (folder / "ngspice.log").read_text()
+            if name == "tune":
+                for path in folder.glob("tune_*"):
+                    simulated += float(read_table(path)["time"][-1]) * 1e9
+            elif name == "startup":
+                simulated = float(read_table(folder / "startup.txt")["time"][-1]) * 1e9
+            del log
+            print(f"{name:8} {corner:8} {simulated:12.1f}  {seconds:6.1f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="study/carrier/run.py")
+    parser.add_argument("study", choices=["range", "skew", "mc", "off", "cost"])
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss_hot", "ff_cold"])
+    parser.add_argument("--samples", type=int, default=40)
+    parser.add_argument("--bare", action="store_true", help="no wire estimates")
+    args = parser.parse_args(argv)
+    if not NETLIST.is_file():
+        raise SystemExit(f"{NETLIST} is missing; run make netlists first")
+    {"range": command_range, "skew": command_skew, "mc": command_mc, "off": command_off,
+     "cost": command_cost}[args.study](args)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

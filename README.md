@@ -51,3 +51,20 @@ everything that failed is listed in signoff/pending, which CI prints.
 
 For hand runs of ngspice, set PDK=ihp-sg13g2 and copy the kit's .spiceinit beside the
 deck.
+
+## 4  Cells
+
+The cells that signoff judges are listed in the following table. The carrier
+path is designed at schematic level and is not drawn yet, so signoff holds its
+rows to the schematic. The CML cells are the first carrier path, which missed
+its budget. They keep their layouts and their DRC, LVS and extraction checks
+until the carrier path is drawn, and no bench reads them any more.
+
+| cell      | content                                              | layout            |
+|-----------|------------------------------------------------------|-------------------|
+| carrier   | quadrature ring, bias, phase buffers, doubler, chains and legs | none yet; rows held to the schematic |
+| uwb_synth | CML ring, its bias and both converters               | drawn (CML path)  |
+| ring      | three CML delay cells in a substrate ring            | drawn (CML path)  |
+| ring_bias | bias of the CML ring                                 | drawn (CML path)  |
+| cml2cmos  | CML to CMOS converter                                | drawn (CML path)  |
+
