@@ -17,8 +17,9 @@ XM7  OUTN OUTP HL2  VDD sg13_lv_pmos w=5.85u l=0.13u ng=3  m=1
 XM8  OUTN OUTP LL2  VSS sg13_lv_nmos w=2.9u  l=0.13u ng=2  m=1
 
 * starving heads
-* Fully on at the top of VCTRL they cap the ring below the speed of the chains,
-* so the tuning range ends where the ring saturates and never in a gap.
+* Fully on at the top of VCTRL they cap the ring near the speed of the chains.
+* At 1.5 times these widths the ring ran far past the chains at ff_cold, and
+* the sweep there showed a failing point between good ones.
 XM9  HM1  VBP  VDD  VDD sg13_lv_pmos w=30u   l=0.13u ng=15 m=1
 XM10 HM2  VBP  VDD  VDD sg13_lv_pmos w=30u   l=0.13u ng=15 m=1
 XM11 HL1  VBP  VDD  VDD sg13_lv_pmos w=20u   l=0.13u ng=10 m=1

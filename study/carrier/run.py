@@ -382,6 +382,62 @@ def command_mc(args):
     print(f"\nsamples inside every budget: {inside} of {len(records)}\n")
 
 
+BLOCKS = {"ring": "ring_stage", "bias": "carrier_bias", "buffers": "phase_buffer",
+          "doubler": "doubler", "chains": "chain", "legs": "leg"}
+
+
+def mismatch_only(text, subckt):
+    """The netlist with the kit's mismatch switched off (mm_ok=0) outside SUBCKT."""
+    lines, current = [], None
+    for line in text.splitlines():
+        match = re.match(r"^\.subckt (\S+)", line)
+        if match:
+            current = match.group(1)
+        if line.upper().startswith("XM") and current != subckt:
+            line += " mm_ok=0"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def command_blocks(args):
+    """Mismatch in one block at a time, the same seeds for every block."""
+    corner = args.corners[0]
+    vdd = CORNERS[corner][1]
+    rows = sweep(corner, grid=[round(0.5 + 0.05 * k, 2) for k in range(9)])
+    vctrl = vctrl_for(rows)
+    netlist = NETLIST.read_text()
+    seeds = [1000 + k for k in range(args.samples)]
+    print(f"{corner} ({vdd} V), VCTRL {vctrl:.4f} V, {len(seeds)} samples a block, "
+          f"seeds {seeds[0]} to {seeds[-1]}\n")
+    head = ["mismatch in", "GP sigma %", "GN sigma %", "diff mean %", "f0 dBc mean", "f0 dBc worst"]
+    widths = [12, 11, 11, 12, 12, 13]
+    rule = " ".join("=" * w for w in widths)
+    print(rule)
+    print(" ".join(h.ljust(w) for h, w in zip(head, widths)))
+    print(rule)
+    for block, subckt in BLOCKS.items():
+        text = mismatch_only(netlist, subckt)
+        jobs = [(run, f"blocks/{corner}/{block}/{seed}",
+                 point_deck(corner, text, vctrl, 8.0, wire_lines(), NODES, f"{block} seed {seed}",
+                            mismatch=True), seed)
+                for seed in seeds]
+        data = []
+        for folder, _ in parallel(jobs):
+            row = point_figures(folder, vdd)
+            if not row.get("frequency"):
+                raise SystemExit(f"{folder}: {row.get('why')}")
+            duties = row["duties"]
+            spurs = row["spurs"] or (math.nan, math.nan)
+            data.append((duties["duty_p"] * 100, duties["duty_n"] * 100,
+                         abs(duties["duty_p"] - duties["duty_n"]) * 100, spurs[0]))
+        data = np.array(data)
+        cells = [block, f"{data[:, 0].std(ddof=1):.3f}", f"{data[:, 1].std(ddof=1):.3f}",
+                 f"{data[:, 2].mean():.3f}", f"{data[:, 3].mean():.1f}", f"{data[:, 3].max():.1f}"]
+        print(" ".join(c.ljust(w) for c, w in zip(cells, widths)))
+    print(rule)
+    print()
+
+
 def command_off(args):
     """Operating point with EN low: every node of the carrier against the rails."""
     for corner in args.corners:
@@ -416,37 +472,58 @@ quit
         print()
 
 
+def simulated_ns(name, folder):
+    if name == "tune":
+        return sum(float(read_table(path)["time"][-1]) for path in folder.glob("tune_*")) * 1e9
+    if name == "startup":
+        return float(read_table(folder / "startup.txt")["time"][-1]) * 1e9
+    return 0.0
+
+
 def command_cost(args):
-    """Simulated ns and CPU seconds of each bench at each corner, on the schematic."""
+    """Simulated ns and CPU seconds of each bench and fault at each corner, on the schematic."""
     netlist = NETLIST.read_text()
-    print("bench    corner   simulated ns  CPU s")
+    shrunk = scaled_subckt(netlist, "ring_stage", "ring_stage_skew", 0.25, {"XM13", "XM14"}) + "\n\n" + \
+        netlist.replace("X0 QB Q  I  IB VBN VBP EN ENB VDD VSS ring_stage",
+                     "X0 QB Q  I  IB VBN VBP EN ENB VDD VSS ring_stage_skew")
+    runs = []
     for corner in args.corners:
         vdd = CORNERS[corner][1]
-        for name in ("tune", "startup", "leak"):
-            folder, seconds = run(f"cost/{corner}/{name}", header(corner, netlist, name)
-                                  + bench_body(name, vdd))
-            simulated = 0.0
-            log = (folder / "ngspice.log").read_text()
-            if name == "tune":
-                for path in folder.glob("tune_*"):
-                    simulated += float(read_table(path)["time"][-1]) * 1e9
-            elif name == "startup":
-                simulated = float(read_table(folder / "startup.txt")["time"][-1]) * 1e9
-            del log
-            print(f"{name:8} {corner:8} {simulated:12.1f}  {seconds:6.1f}")
+        for name, bench, source in (("tune", "tune", netlist), ("startup", "startup", netlist),
+                                    ("leak", "leak", netlist), ("tail_shrunk", "tune", shrunk)):
+            folder, seconds = run(f"cost/{corner}/{name}", header(corner, source, name)
+                                  + bench_body(bench, vdd))
+            runs.append((name, corner, simulated_ns(bench, folder), seconds))
+
+    head = ["run", "corner", "simulated ns", "CPU s"]
+    widths = [12, 8, 13, 7]
+    rule = " ".join("=" * w for w in widths)
+    print(rule)
+    print(" ".join(h.ljust(w) for h, w in zip(head, widths)))
+    print(rule)
+    for name, corner, simulated, seconds in runs:
+        cells = [name, corner, f"{simulated:.1f}", f"{seconds:.1f}"]
+        print(" ".join(c.ljust(w) for c, w in zip(cells, widths)))
+    print(rule)
+    # signoff runs tail_shrunk twice, once for each row
+    total_ns = sum(r[2] * (2 if r[0] == "tail_shrunk" else 1) for r in runs)
+    total_s = sum(r[3] * (2 if r[0] == "tail_shrunk" else 1) for r in runs)
+    longest = max(runs, key=lambda r: r[3])
+    print(f"\nsignoff total: {total_ns:.0f} simulated ns, {total_s / 60:.1f} CPU minutes; "
+          f"longest single run: {longest[0]} at {longest[1]}, {longest[3]:.0f} s\n")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="study/carrier/run.py")
-    parser.add_argument("study", choices=["range", "skew", "mc", "off", "cost"])
+    parser.add_argument("study", choices=["range", "skew", "mc", "blocks", "off", "cost"])
     parser.add_argument("--corners", nargs="+", default=["tt", "ss_hot", "ff_cold"])
     parser.add_argument("--samples", type=int, default=40)
     parser.add_argument("--bare", action="store_true", help="no wire estimates")
     args = parser.parse_args(argv)
     if not NETLIST.is_file():
         raise SystemExit(f"{NETLIST} is missing; run make netlists first")
-    {"range": command_range, "skew": command_skew, "mc": command_mc, "off": command_off,
-     "cost": command_cost}[args.study](args)
+    {"range": command_range, "skew": command_skew, "mc": command_mc, "blocks": command_blocks,
+     "off": command_off, "cost": command_cost}[args.study](args)
     return 0
 
 
