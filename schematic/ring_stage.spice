@@ -17,19 +17,19 @@ XM7  OUTN OUTP HL2  VDD sg13_lv_pmos w=5.85u l=0.13u ng=3  m=1
 XM8  OUTN OUTP LL2  VSS sg13_lv_nmos w=2.9u  l=0.13u ng=2  m=1
 
 * starving heads
-* Fully on at the top of VCTRL they cap the ring near the speed of the chains.
-* At 1.5 times these widths the ring ran far past the chains at ff_cold, and
-* the sweep there showed a failing point between good ones.
-XM9  HM1  VBP  VDD  VDD sg13_lv_pmos w=30u   l=0.13u ng=15 m=1
-XM10 HM2  VBP  VDD  VDD sg13_lv_pmos w=30u   l=0.13u ng=15 m=1
-XM11 HL1  VBP  VDD  VDD sg13_lv_pmos w=20u   l=0.13u ng=10 m=1
-XM12 HL2  VBP  VDD  VDD sg13_lv_pmos w=20u   l=0.13u ng=10 m=1
+* Fully on at the top of VCTRL they set the highest frequency. It must stay
+* below the speed of the chains at every corner, or the sweep shows failing
+* points between good ones.
+XM9  HM1  VBP  VDD  VDD sg13_lv_pmos w=42u   l=0.13u ng=21 m=1
+XM10 HM2  VBP  VDD  VDD sg13_lv_pmos w=42u   l=0.13u ng=21 m=1
+XM11 HL1  VBP  VDD  VDD sg13_lv_pmos w=28u   l=0.13u ng=14 m=1
+XM12 HL2  VBP  VDD  VDD sg13_lv_pmos w=28u   l=0.13u ng=14 m=1
 
 * starving tails
-XM13 LM1  VBN  VSS  VSS sg13_lv_nmos w=15u   l=0.13u ng=8  m=1
-XM14 LM2  VBN  VSS  VSS sg13_lv_nmos w=15u   l=0.13u ng=8  m=1
-XM15 LL1  VBN  VSS  VSS sg13_lv_nmos w=10u   l=0.13u ng=5  m=1
-XM16 LL2  VBN  VSS  VSS sg13_lv_nmos w=10u   l=0.13u ng=5  m=1
+XM13 LM1  VBN  VSS  VSS sg13_lv_nmos w=21u   l=0.13u ng=12 m=1
+XM14 LM2  VBN  VSS  VSS sg13_lv_nmos w=21u   l=0.13u ng=12 m=1
+XM15 LL1  VBN  VSS  VSS sg13_lv_nmos w=14u   l=0.13u ng=7  m=1
+XM16 LL2  VBN  VSS  VSS sg13_lv_nmos w=14u   l=0.13u ng=7  m=1
 
 * off-state clamps: OUTP low and OUTN high
 XM17 OUTP ENB  VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1  m=1
