@@ -23,8 +23,10 @@ let supply = v(vdd)
 set limit = "$&supply"
 
 * Each point runs to its start plus 14 carrier periods of the point before
-* it, or 9 below 2.5 GHz. VCTRL rises, so the point before is the slower one.
-* The measures fail at a point that does not run, which keeps the last window.
+* it, or 9 below 1.67 GHz. VCTRL rises, so the point before is the slower
+* one, and a 50 mV step never lifts a point below 1.67 GHz past 2.5 GHz,
+* where 8 periods are needed instead of 4. The measures fail at a point that
+* does not run, which keeps the last window.
 let level = 0.9 * supply
 set level = "$&level"
 set stop = 9e-9
@@ -45,7 +47,7 @@ foreach vc 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95
         if t_fall > t_on
           let half = abs(t_rise - t_fall)
           let periods = 14
-          if half > 0.2e-9
+          if half > 0.3e-9
             let periods = 9
           end
           let next = 0.2e-9 + 1.3 * t_on + 2 * periods * half

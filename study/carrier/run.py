@@ -210,7 +210,7 @@ def point_figures(folder, vdd):
 
 def window_ns(vctrl):
     """Run length of one sweep point; the low points start late at ss_hot."""
-    if vctrl < 0.45:
+    if vctrl < 0.5:
         return 24.0
     return 14.0 if vctrl < 0.6 else 8.0
 
