@@ -210,7 +210,7 @@ The carrier path was changed after the first cells missed their budget
 plan, worked concrete cases through it by reading and by small numpy and
 ngspice operating-point calculations. The following table keeps each finding
 with its failing case, its severity, the fix, the run that covers it, and its
-status at commit COMMIT on the carrier schematic.
+status on the carrier schematic of commit 844b941.
 
 .. list-table::
    :header-rows: 1
@@ -233,7 +233,10 @@ status at commit COMMIT on the carrier schematic.
        the project keeps its own budget in simulated ns and CPU minutes.
      - Carrier study, section 9 (``study/carrier/run.py cost``); .ci/run prints
        the time of every step.
-     - R10_STATUS
+     - Met on the schematic. Tune, startup, leak and both tail_shrunk entries
+       take 1,266 simulated ns and 13.7 CPU minutes at the three corners, the
+       longest single run 99 s (carrier study, section 9). The pulse benches
+       are not built.
    * - R11
      - A stage skew that the checks accept fails the rejection row at ss_hot:
        1.6 % of duty difference per 1 % of stage skew puts the duty at 54 % for
@@ -246,7 +249,12 @@ status at commit COMMIT on the carrier schematic.
        Carlo.
      - Carrier study, sections 7 and 8 (``run.py skew``, ``run.py mc``). The
        layout rule comes with the drawn carrier.
-     - R11_STATUS
+     - Not met. At tt and 1.08 V the chains' duty gain is about 1 and a 5 %
+       stage skew gives 1.6 % of duty difference; at ss_hot the gain is about
+       2 and 5 % gives 2.8 %. In mismatch 27 of 40 samples hold every duty and
+       spur budget at tt and 1.08 V, and 15 of 40 at ss_hot; the phase buffers
+       and the chains carry the spread (carrier study, sections 7 and 8). The
+       layout rule is not written.
    * - R12
      - msb_half_width sits on the limit: the faulted rejection is 17.3 to
        18.05 dB for plausible transfer curves, so the fault is a likely miss.
@@ -269,4 +277,6 @@ status at commit COMMIT on the carrier schematic.
      - With EN low both leg gates are held high, so both legs rest at VSS.
      - leak bench, once with code 0 and once with a bank stand-in closed
        (``leakage_armed_uw``, ``load_armed_ua``); carrier study, section 5.
-     - R14_STATUS
+     - Met on the schematic. With EN low both leg gates rest high at every
+       corner, and with a bank stand-in closed the load carries under 0.1 pA
+       (carrier study, section 5).
