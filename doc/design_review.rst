@@ -268,7 +268,8 @@ status on the carrier schematic of commit 844b941.
      - none
      - No change. The locked row runs every corner at 27 C and 85 C.
      - leak bench in CI.
-     - As reviewed. The leak bench runs at 27 C and 85 C at every corner.
+     - Holds. The leak bench runs every corner at 27 C and 85 C, on the
+       carrier too.
    * - R14
      - With EN low the XOR and XNOR rest at opposite levels, so one leg sits at
        VDD and a closed bank draws about 1.65 mA through the load before the

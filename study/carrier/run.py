@@ -187,6 +187,22 @@ def parallel(jobs):
 
 
 # ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def print_head(head, widths):
+    rule = " ".join("=" * w for w in widths)
+    print(rule)
+    print(" ".join(h.ljust(w) for h, w in zip(head, widths)))
+    print(rule)
+    return rule
+
+
+def print_row(cells, widths):
+    print(" ".join(c.ljust(w) for c, w in zip(cells, widths)))
+
+
+# ----------------------------------------------------------------------------
 # Measurements of one point
 # ----------------------------------------------------------------------------
 
@@ -249,10 +265,7 @@ def print_range(corner, rows):
     head = ["VCTRL V", "f GHz", "f0 GHz", "swing %", "GP %", "GN %", "diff %",
             "f0 dBc", "3f0 dBc", "start ns", "I mA"]
     widths = [8, 7, 7, 8, 6, 6, 7, 7, 8, 9, 6]
-    rule = " ".join("=" * w for w in widths)
-    print(rule)
-    print(" ".join(h.ljust(w) for h, w in zip(head, widths)))
-    print(rule)
+    rule = print_head(head, widths)
     for row in rows:
         if not row.get("frequency"):
             cells = [f"{row['vctrl']:.2f}", "stops"] + ["-"] * 9
@@ -265,12 +278,26 @@ def print_range(corner, rows):
                      f"{duties['duty_n'] * 100:.2f}", f"{duties['difference'] * 100:.2f}",
                      f"{spurs[0]:.1f}", f"{spurs[1]:.1f}", f"{(row['start'] - 0.21e-9) * 1e9:.2f}",
                      f"{row['current_ma']:.2f}"]
-        print(" ".join(c.ljust(w) for c, w in zip(cells, widths)))
+        print_row(cells, widths)
     print(rule)
     low, high, why = tune_post.tune_range((r["vctrl"], r.get("frequency"), r["ok"]) for r in rows)
     print(f"\nrange: {low:.3f} GHz to {high:.3f} GHz" if not why else f"\nrange fails: {why}")
     print()
     return low, high
+
+
+def operating_vctrl(corner):
+    """VCTRL for the channel at CORNER, from a sweep with the wire estimates."""
+    return vctrl_for(sweep(corner, grid=[round(0.5 + 0.05 * k, 2) for k in range(9)]))
+
+
+def mismatch_rows(corner, netlist, vctrl, seeds, tag):
+    """Figures of one mismatch run a seed, in seed order."""
+    jobs = [(run, f"{tag}/{seed}",
+             point_deck(corner, netlist, vctrl, 8.0, wire_lines(), NODES, f"{tag} seed {seed}",
+                        mismatch=True), seed)
+            for seed in seeds]
+    return [point_figures(folder, CORNERS[corner][1]) for folder, _ in parallel(jobs)]
 
 
 def vctrl_for(rows, target=CHANNEL):
@@ -297,8 +324,7 @@ SKEWS = (("stage", 1.01), ("stage", 1.05), ("half", 1.01), ("half", 1.05),
 def command_skew(args):
     for corner in args.corners:
         vdd = CORNERS[corner][1]
-        rows = sweep(corner, grid=[round(0.5 + 0.05 * k, 2) for k in range(9)])
-        vctrl = vctrl_for(rows)
+        vctrl = operating_vctrl(corner)
         cases = [(None, 1.0)] + list(SKEWS)
         jobs = [(run, f"skew/{corner}/{name or 'none'}_{factor:.2f}",
                  point_deck(corner, netlist_variant(name, factor), vctrl, 8.0, wire_lines(), NODES,
@@ -308,10 +334,7 @@ def command_skew(args):
         print(f"{corner} ({vdd} V), VCTRL {vctrl:.4f} V\n")
         head = ["skew", "f GHz", "GP %", "GN %", "diff %", "DP-DN %", "gain", "f0 dBc", "3f0 dBc"]
         widths = [12, 7, 7, 7, 7, 8, 6, 7, 8]
-        rule = " ".join("=" * w for w in widths)
-        print(rule)
-        print(" ".join(h.ljust(w) for h, w in zip(head, widths)))
-        print(rule)
+        rule = print_head(head, widths)
         for (name, factor), (folder, _) in zip(cases, results):
             row = point_figures(folder, vdd)
             label = "none" if name is None else f"{name} {100 * (factor - 1):.0f} %"
@@ -326,7 +349,7 @@ def command_skew(args):
             cells = [label, f"{row['frequency']:.3f}", f"{duties['duty_p'] * 100:.2f}",
                      f"{duties['duty_n'] * 100:.2f}", f"{output_diff:+.2f}", f"{input_diff:+.2f}",
                      f"{gain:.2f}", f"{spurs[0]:.1f}", f"{spurs[1]:.1f}"]
-            print(" ".join(c.ljust(w) for c, w in zip(cells, widths)))
+            print_row(cells, widths)
         print(rule)
         print()
 
@@ -334,18 +357,11 @@ def command_skew(args):
 def command_mc(args):
     corner = args.corners[0]
     vdd = CORNERS[corner][1]
-    rows = sweep(corner, grid=[round(0.5 + 0.05 * k, 2) for k in range(9)])
-    vctrl = vctrl_for(rows)
-    netlist = NETLIST.read_text()
+    vctrl = operating_vctrl(corner)
     seeds = [1000 + k for k in range(args.samples)]
-    jobs = [(run, f"mc/{corner}/{seed}",
-             point_deck(corner, netlist, vctrl, 8.0, wire_lines(), NODES, f"{corner} seed {seed}",
-                        mismatch=True), seed)
-            for seed in seeds]
-    results = parallel(jobs)
     records = []
-    for seed, (folder, _) in zip(seeds, results):
-        row = point_figures(folder, vdd)
+    for seed, row in zip(seeds, mismatch_rows(corner, NETLIST.read_text(), vctrl, seeds,
+                                              f"mc/{corner}")):
         if not row.get("frequency"):
             print(f"seed {seed}: {row.get('why')}")
             continue
@@ -361,10 +377,7 @@ def command_mc(args):
     head = ["figure", "mean", "sigma", "worst", "budget"]
     budgets = ["", "48 to 52", "48 to 52", "2", "-25", "-25"]
     widths = [18, 8, 7, 8, 9]
-    rule = " ".join("=" * w for w in widths)
-    print(rule)
-    print(" ".join(h.ljust(w) for h, w in zip(head, widths)))
-    print(rule)
+    rule = print_head(head, widths)
     for column, name in enumerate(names):
         values = data[:, column]
         if worst[column] == "far":
@@ -375,7 +388,7 @@ def command_mc(args):
             extreme = math.nan
         cells = [name, f"{values.mean():.3f}", f"{values.std(ddof=1):.3f}",
                  "-" if math.isnan(extreme) else f"{extreme:.3f}", budgets[column]]
-        print(" ".join(c.ljust(w) for c, w in zip(cells, widths)))
+        print_row(cells, widths)
     print(rule)
     inside = sum(1 for r in records if 48 <= r[2] <= 52 and 48 <= r[3] <= 52 and r[4] <= 2
                  and r[5] <= -25 and r[6] <= -25)
@@ -403,29 +416,20 @@ def command_blocks(args):
     """Mismatch in one block at a time, the same seeds for every block."""
     corner = args.corners[0]
     vdd = CORNERS[corner][1]
-    rows = sweep(corner, grid=[round(0.5 + 0.05 * k, 2) for k in range(9)])
-    vctrl = vctrl_for(rows)
+    vctrl = operating_vctrl(corner)
     netlist = NETLIST.read_text()
     seeds = [1000 + k for k in range(args.samples)]
     print(f"{corner} ({vdd} V), VCTRL {vctrl:.4f} V, {len(seeds)} samples a block, "
           f"seeds {seeds[0]} to {seeds[-1]}\n")
     head = ["mismatch in", "GP sigma %", "GN sigma %", "diff mean %", "f0 dBc mean", "f0 dBc worst"]
     widths = [12, 11, 11, 12, 12, 13]
-    rule = " ".join("=" * w for w in widths)
-    print(rule)
-    print(" ".join(h.ljust(w) for h, w in zip(head, widths)))
-    print(rule)
+    rule = print_head(head, widths)
     for block, subckt in BLOCKS.items():
-        text = mismatch_only(netlist, subckt)
-        jobs = [(run, f"blocks/{corner}/{block}/{seed}",
-                 point_deck(corner, text, vctrl, 8.0, wire_lines(), NODES, f"{block} seed {seed}",
-                            mismatch=True), seed)
-                for seed in seeds]
         data = []
-        for folder, _ in parallel(jobs):
-            row = point_figures(folder, vdd)
+        for row in mismatch_rows(corner, mismatch_only(netlist, subckt), vctrl, seeds,
+                                 f"blocks/{corner}/{block}"):
             if not row.get("frequency"):
-                raise SystemExit(f"{folder}: {row.get('why')}")
+                raise SystemExit(f"{block}: {row.get('why')}")
             duties = row["duties"]
             spurs = row["spurs"] or (math.nan, math.nan)
             data.append((duties["duty_p"] * 100, duties["duty_n"] * 100,
@@ -433,7 +437,7 @@ def command_blocks(args):
         data = np.array(data)
         cells = [block, f"{data[:, 0].std(ddof=1):.3f}", f"{data[:, 1].std(ddof=1):.3f}",
                  f"{data[:, 2].mean():.3f}", f"{data[:, 3].mean():.1f}", f"{data[:, 3].max():.1f}"]
-        print(" ".join(c.ljust(w) for c, w in zip(cells, widths)))
+        print_row(cells, widths)
     print(rule)
     print()
 
@@ -497,13 +501,10 @@ def command_cost(args):
 
     head = ["run", "corner", "simulated ns", "CPU s"]
     widths = [12, 8, 13, 7]
-    rule = " ".join("=" * w for w in widths)
-    print(rule)
-    print(" ".join(h.ljust(w) for h, w in zip(head, widths)))
-    print(rule)
+    rule = print_head(head, widths)
     for name, corner, simulated, seconds in runs:
         cells = [name, corner, f"{simulated:.1f}", f"{seconds:.1f}"]
-        print(" ".join(c.ljust(w) for c, w in zip(cells, widths)))
+        print_row(cells, widths)
     print(rule)
     # signoff runs tail_shrunk twice, once for each row
     total_ns = sum(r[2] * (2 if r[0] == "tail_shrunk" else 1) for r in runs)
