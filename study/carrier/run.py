@@ -19,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from mastro.measure import MeasureError, crossings, duty_cycle, read_table  # noqa: E402
+from mastro.measure import MeasureError, duty_cycle, read_table  # noqa: E402
 
 NETLIST   = ROOT / "build" / "netlist" / "carrier.spice"
 BENCHES   = ROOT / "benches"
