@@ -4,10 +4,13 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-CELLS   := uwb_synth ring ring_bias cml2cmos carrier
+CELLS   := uwb_synth carrier carrier_bias quad_ring phase_buffer doubler chain leg
 SOURCES := $(shell find mastro schematic -name '*.py' -o -name '*.spice' -o -name '*.j2')
 
-.PHONY: all layouts netlists test rules signoff check clean
+EXTRACTED := build/extracted/carrier.spice
+MERGED    := build/extracted/carrier.merged.spice
+
+.PHONY: all layouts netlists pex test rules signoff check clean
 
 all: netlists
 
@@ -30,6 +33,11 @@ netlists: build/stamp
 build/netlist/%.spice:
 	cat $^ > $@
 
+# the carrier's extraction with its parallel fingers merged, for the benches
+pex: netlists
+	$(SIGNOFF) extract -D merged= signoff/uwb_synth.toml carrier
+	$(PYTHON) -m mastro.pex $(EXTRACTED) $(MERGED)
+
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
@@ -38,9 +46,11 @@ test:
 	$(PYTHON) -m pytest -q
 
 rules: netlists
-	$(PYTHON) -m mastro.rules.guard_ring build/gds/uwb_synth.gds --cell ring
+	$(PYTHON) -m mastro.rules.guard_ring build/gds/uwb_synth.gds --cell quad_ring
+	$(MAKE) --no-print-directory pex
+	$(PYTHON) -m mastro.rules.matching $(MERGED)
 
-signoff: netlists
+signoff: pex
 	$(SIGNOFF) run signoff/uwb_synth.toml
 
 check: test rules signoff

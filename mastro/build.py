@@ -7,10 +7,7 @@ import pathlib
 import sys
 
 from mastro import kit, netlist
-from mastro.blocks import synth
-
-# cells held to their schematic until they are drawn
-SCHEMATIC_ONLY = ("carrier",)
+from mastro.blocks.carrier import cells_under, uwb_synth
 
 
 def build(out, schematic):
@@ -20,8 +17,7 @@ def build(out, schematic):
     (net_dir / "cells").mkdir(parents=True, exist_ok=True)
 
     layout = kit.new_layout()
-    top = synth.uwb_synth(layout, schematic)
-    cells = [top] + top.subcells
+    cells = cells_under(uwb_synth(layout, schematic))
 
     sources = {p.stem: p for p in pathlib.Path(schematic).glob("*.spice")}
     for cell in cells:
@@ -35,10 +31,6 @@ def build(out, schematic):
         files = " ".join(str(sources[name]) for name in netlist.hierarchy(cell.name, sources))
         rules.append(f"{net_dir}/{cell.name}.spice: {files}")
         print(f"built {cell.name}")
-    for name in SCHEMATIC_ONLY:
-        files = " ".join(str(sources[part]) for part in netlist.hierarchy(name, sources))
-        rules.append(f"{net_dir}/{name}.spice: {files}")
-        print(f"netlisted {name}")
     (net_dir / "merge.mk").write_text("\n".join(rules) + "\n")
 
 

@@ -13,7 +13,7 @@
 * stages 1 and 2
 XM1  N1   IN   VDD  VDD sg13_lv_pmos w=11.6u  l=0.13u ng=8  m=1
 XM2  N1   IN   VSS  VSS sg13_lv_nmos w=6u     l=0.13u ng=4  m=1
-XM3  N2   N1   VDD  VDD sg13_lv_pmos w=10.35u l=0.13u ng=6  m=1
+XM3  N2   N1   VDD  VDD sg13_lv_pmos w=10.35u l=0.13u ng=5  m=1
 XM4  N2   N1   VSS  VSS sg13_lv_nmos w=4.5u   l=0.13u ng=3  m=1
 
 * stages 3 and 4, gated

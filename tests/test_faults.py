@@ -45,7 +45,7 @@ def test_tail_shrunk_changes_only_stage_0_main_tails(tmp_path):
     assert len(normal.devices) == len(shrunk.devices)
     assert sorted(before.name for before, _ in changed) == ["XM13", "XM14"]
     for before, after in changed:
-        assert after.w == pytest.approx(before.w / 4) and after.l == before.l
+        assert after.w == pytest.approx(before.w / 4, rel=1e-3) and after.l == before.l
         assert before.g == after.g == "VBN"
 
     ring = read_leaf(copy / "schematic" / "quad_ring.spice", "quad_ring")

@@ -65,7 +65,7 @@ def build(path, outer=None, contacts=None, label="VSS", label_at=(10.7, 22.5),
         "metal2": (10, 0), "metal2_text": (10, 25), "nwell": (31, 0)}.items()}
 
     # oscillator cell with two NMOS gates at (2.9, 2) and (5.9, 2) um
-    oscillator = layout.create_cell("ring")
+    oscillator = layout.create_cell("quad_ring")
     if devices:
         for x in (2.0, 5.0):
             oscillator.shapes(layer["activ"]).insert(box(x, 2.0, x + 2.0, 3.0))
@@ -303,7 +303,7 @@ def test_missing_top(tmp_path):
 
 def test_cell_not_placed(tmp_path):
     path = build(tmp_path / "ring.gds", placements=())
-    with pytest.raises(RuleError, match="no instance of ring"):
+    with pytest.raises(RuleError, match="no instance of quad_ring"):
         check(path, top="top")
     with pytest.raises(RuleError, match="2 top cells"):
         check(path)
@@ -348,7 +348,7 @@ def test_shared_device_cell_outside_is_not_the_rings(tmp_path):
         shared = layout.create_cell("device")
         shared.shapes(layer["activ"]).insert(box(0.0, 0.0, 0.6, 0.4))
         shared.shapes(layer["gatpoly"]).insert(box(0.25, -0.2, 0.4, 0.6))
-        layout.cell("ring").insert(kdb.CellInstArray(shared.cell_index(), kdb.Trans(nm(1.2), nm(1.3))))
+        layout.cell("quad_ring").insert(kdb.CellInstArray(shared.cell_index(), kdb.Trans(nm(1.2), nm(1.3))))
         block = layout.create_cell("bias")
         block.insert(kdb.CellInstArray(shared.cell_index(), kdb.Trans()))
         top.insert(kdb.CellInstArray(block.cell_index(), kdb.Trans(nm(40.0), nm(40.0))))
@@ -373,3 +373,30 @@ def test_tie_through_two_metal3_hops(tmp_path):
         top.shapes(layout.layer(30, 25)).insert(kdb.Text("VSS", kdb.Trans(nm(29.0), nm(22.5))))
 
     assert violations_of(tmp_path, label=None, extra=chain) == []
+
+
+def test_tie_up_to_a_metal5_label(tmp_path):
+    def chain(layout, top, layer):
+        top.shapes(layer["via1"]).insert(box(18.22, 22.42, 18.38, 22.58))
+        top.shapes(layer["metal2"]).insert(box(18.0, 22.0, 19.0, 23.0))
+        for via, metal, x in (((29, 0), (30, 0), 18.5), ((49, 0), (50, 0), 18.5),
+                              ((66, 0), (67, 0), 18.5)):
+            top.shapes(layout.layer(*via)).insert(box(x - 0.1, 22.4, x + 0.1, 22.6))
+            top.shapes(layout.layer(*metal)).insert(box(18.0, 22.0, 30.0 if metal == (67, 0) else 19.0, 23.0))
+        top.shapes(layout.layer(67, 25)).insert(kdb.Text("VSS", kdb.Trans(nm(29.0), nm(22.5))))
+
+    assert violations_of(tmp_path, label=None, extra=chain) == []
+
+
+def test_metal5_label_without_its_via4_is_not_a_tie(tmp_path):
+    def chain(layout, top, layer):
+        top.shapes(layer["via1"]).insert(box(18.22, 22.42, 18.38, 22.58))
+        top.shapes(layer["metal2"]).insert(box(18.0, 22.0, 19.0, 23.0))
+        for via, metal in (((29, 0), (30, 0)), ((49, 0), (50, 0))):
+            top.shapes(layout.layer(*via)).insert(box(18.4, 22.4, 18.6, 22.6))
+            top.shapes(layout.layer(*metal)).insert(box(18.0, 22.0, 19.0, 23.0))
+        top.shapes(layout.layer(67, 0)).insert(box(18.0, 22.0, 30.0, 23.0))
+        top.shapes(layout.layer(67, 25)).insert(kdb.Text("VSS", kdb.Trans(nm(29.0), nm(22.5))))
+
+    found = violations_of(tmp_path, label=None, extra=chain)
+    assert any("not tied to VSS" in text for text in found)

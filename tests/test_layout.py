@@ -13,7 +13,9 @@ from mastro.netlist import read_leaf
 from mastro.rules.guard_ring import check
 
 REPO = Path(__file__).resolve().parents[1]
-CELLS = ("uwb_synth", "ring", "ring_bias", "cml2cmos")
+CELLS = ("uwb_synth", "carrier", "carrier_bias", "quad_ring", "phase_buffer", "doubler",
+         "chain", "leg")
+PIN_LAYERS = ("Metal4", "Metal5")
 
 
 @pytest.fixture(scope="module")
@@ -45,14 +47,18 @@ def test_pins_are_labelled_on_metal_inside_the_cell(built):
         layout.read(str(built / "gds" / f"{name}.gds"))
         top = layout.top_cells()[0]
         assert top.name == name
-        labels = layout.layer(*kit.LAYERS["Metal2.label"])
-        metal = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["Metal2"])))
-        texts = [shape.text for shape in top.shapes(labels).each() if shape.is_text()]
+        texts = []
+        for metal in PIN_LAYERS:
+            labels = layout.layer(*kit.LAYERS[metal + ".label"])
+            shapes = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS[metal])))
+            for shape in top.shapes(labels).each():
+                if shape.is_text():
+                    texts.append((shape.text, shapes))
         assert texts
-        for text in texts:
+        for text, shapes in texts:
             point = text.trans.disp
             assert top.bbox().contains(db.Point(point.x, point.y))
-            assert metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+            assert shapes.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
             assert point.x % kit.GRID == 0 and point.y % kit.GRID == 0
 
 
@@ -60,17 +66,21 @@ def test_drawn_devices_match_the_leaf_schematics(built):
     layout = db.Layout()
     layout.read(str(built / "gds" / "uwb_synth.gds"))
 
-    expected = {
-        "ring_bias": len(read_leaf(REPO / "schematic" / "ring_bias.spice", "ring_bias").devices),
-        "cml2cmos": len(read_leaf(REPO / "schematic" / "cml2cmos.spice", "cml2cmos").devices),
-        "ring": 3 * len(read_leaf(REPO / "schematic" / "delay_cell.spice", "delay_cell").devices),
-    }
-    for name, count in expected.items():
-        assert _devices(layout.cell(name)) == count, name
+    def count(name):
+        return len(read_leaf(REPO / "schematic" / f"{name}.spice", name).devices)
+
+    expected = {name: count(name) for name in
+                ("carrier_bias", "phase_buffer", "doubler", "chain", "leg")}
+    expected["quad_ring"] = 2 * count("ring_stage")
+    for name, devices in expected.items():
+        assert _devices(layout.cell(name)) == devices, name
+    carrier = sum(devices * placements for (name, devices), placements in
+                  zip(sorted(expected.items()), (1, 2, 1, 2, 4, 1)))
+    assert _devices(layout.cell("carrier")) == carrier
 
 
 def test_guard_ring_rule_passes_on_the_built_top(built):
-    assert check(built / "gds" / "uwb_synth.gds", cell="ring") == []
+    assert check(built / "gds" / "uwb_synth.gds", cell="quad_ring") == []
 
 
 def test_rebuild_gives_the_same_bytes(built, tmp_path):

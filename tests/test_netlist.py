@@ -17,7 +17,7 @@ CARRIER_LEAVES = ("ring_stage", "quad_ring", "carrier_bias", "phase_buffer", "do
 
 
 def test_leaf_schematics_read():
-    for name in ("delay_cell", "ring_bias", "cml2cmos", "ring_stage", "carrier_bias",
+    for name in ("ring_stage", "carrier_bias",
                  "phase_buffer", "doubler", "chain", "leg"):
         intent = read_leaf(REPO / "schematic" / f"{name}.spice", name)
         assert intent.devices

@@ -49,18 +49,23 @@ def _check(model, w, l, ng):
     return int(round(finger))
 
 
-def mos(layout, model, w, l, ng):
+def mos(layout, model, w, l, ng, rail=None):
     """Draw a device with its gate, drain and source each brought to one terminal.
 
     The fingers' gates are joined by a poly strap with a contact beyond the
     active, the drain strips by a Metal2 strap and the source strips by a
-    Metal1 strap above it, so the router sees three terminals a device.
+    Metal1 strap above it, so the router sees three terminals a device. With
+    RAIL (nm), the sources go down instead to a Metal1 strap that far below
+    the active, where a row lays its supply, and the device has no source
+    terminal.
     """
     finger = _check(model, w, l, ng)
     name = f"{model}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
+    if rail is not None:
+        name += f"_r{rail}"
     existing = layout.cell(name)
     if existing is not None:
-        return _describe(layout, existing, model)
+        return _describe(layout, existing, model, rail)
 
     cell = layout.create_cell(name)
     pcell = layout.create_cell(model.split("_")[-1], "SG13_dev", {
@@ -100,13 +105,18 @@ def mos(layout, model, w, l, ng):
     drain_y = active.top + DRAIN_Y
     cell.shapes(metal2).insert(db.Box(drains[0] - 100, drain_y - STRAP // 2,
                                       drains[-1] + 100, drain_y + STRAP // 2))
-    source_y = active.top + SOURCE_Y
-    for x in sources:
-        cell.shapes(metal1).insert(db.Box(x - 80, active.top - 100, x + 80, source_y))
+    if rail is None:
+        source_y = active.top + SOURCE_Y
+        for x in sources:
+            cell.shapes(metal1).insert(db.Box(x - 80, active.top - 100, x + 80, source_y))
+        via_stack(layout, cell, db.Point(sources[0], source_y), "Metal1", "Metal2")
+    else:
+        source_y = active.bottom - rail
+        for x in sources:
+            cell.shapes(metal1).insert(db.Box(x - 80, source_y, x + 80, active.bottom + 100))
     cell.shapes(metal1).insert(db.Box(sources[0] - 100, source_y - STRAP // 2,
                                       sources[-1] + 100, source_y + STRAP // 2))
-    via_stack(layout, cell, db.Point(sources[0], source_y), "Metal1", "Metal2")
-    return _describe(layout, cell, model)
+    return _describe(layout, cell, model, rail)
 
 
 def _strips(layout, pcell):
@@ -115,7 +125,7 @@ def _strips(layout, pcell):
     return [(x, "s" if i % 2 == 0 else "d") for i, x in enumerate(centres)]
 
 
-def _describe(layout, cell, model):
+def _describe(layout, cell, model, rail=None):
     pcell = layout.cell(next(cell.each_inst()).cell_index)
     active = db.Region(pcell.begin_shapes_rec(kit.layer(layout, "Activ"))).bbox()
     strips = _strips(layout, pcell)
@@ -124,7 +134,8 @@ def _describe(layout, cell, model):
     terminals = {
         "g": gate,
         "d": db.Point(first_drain, active.top + DRAIN_Y),
-        "s": db.Point(strips[0][0], active.top + SOURCE_Y),
     }
+    if rail is None:
+        terminals["s"] = db.Point(strips[0][0], active.top + SOURCE_Y)
     return Mos(cell=cell, model=model, active=active, strips=strips, terminals=terminals,
                right=gate.x + GATE_PAD // 2)

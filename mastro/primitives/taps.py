@@ -57,3 +57,22 @@ def well_tap(layout, parent, centre, height=900):
     parent.shapes(kit.layer(layout, "Metal1")).insert(
         db.Box(centre.x - 130, activ.bottom + 70, centre.x + 130, activ.top - 70))
     return activ
+
+
+def tap_strip(layout, parent, box):
+    """Draw an n+ tap strip over BOX with a row of contacts and Metal1 along it."""
+    if box.height() < 300:
+        raise ValueError("tap strip too narrow for a contact")
+    parent.shapes(kit.layer(layout, "Activ")).insert(box)
+    y = box.center().y
+    x = box.left + 120
+    contacts = 0
+    while x + 160 <= box.right - 120:
+        parent.shapes(kit.layer(layout, "Cont")).insert(db.Box(x, y - 80, x + 160, y + 80))
+        contacts += 1
+        x += 340
+    if contacts == 0:
+        raise ValueError("tap strip too short for a contact")
+    parent.shapes(kit.layer(layout, "Metal1")).insert(
+        db.Box(box.left + 70, y - 130, box.right - 70, y + 130))
+    return box

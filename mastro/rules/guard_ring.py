@@ -29,6 +29,14 @@ METAL3      = (30, 0)
 METAL3_PIN  = (30, 2)
 METAL3_TEXT = (30, 25)
 NWELL       = (31, 0)
+VIA3        = (49, 0)
+METAL4      = (50, 0)
+METAL4_PIN  = (50, 2)
+METAL4_TEXT = (50, 25)
+VIA4        = (66, 0)
+METAL5      = (67, 0)
+METAL5_PIN  = (67, 2)
+METAL5_TEXT = (67, 25)
 
 CONTACT_REACH_UM = 3.0
 
@@ -133,7 +141,7 @@ def _uncovered_point(edge, centres, reach):
 # Rule
 # ----------------------------------------------------------------------------
 
-def check(gds_path, top=None, cell="ring", net="VSS"):
+def check(gds_path, top=None, cell="quad_ring", net="VSS"):
     violations, _ = _evaluate(gds_path, top, cell, net)
     return violations
 
@@ -188,15 +196,14 @@ def _evaluate(gds_path, top, cell, net):
     metal1 = _region(layout, top_cell, METAL1, None) + _region(layout, top_cell, METAL1_PIN, None)
     metal2 = _region(layout, top_cell, METAL2, None) + _region(layout, top_cell, METAL2_PIN, None)
     metal3 = _region(layout, top_cell, METAL3, None) + _region(layout, top_cell, METAL3_PIN, None)
-    for region in (metal1, metal2, metal3):
+    metal4 = _region(layout, top_cell, METAL4, None) + _region(layout, top_cell, METAL4_PIN, None)
+    metal5 = _region(layout, top_cell, METAL5, None) + _region(layout, top_cell, METAL5_PIN, None)
+    metals = [metal1, metal2, metal3, metal4, metal5]
+    for region in metals:
         region.merge()
-    via1 = _region(layout, top_cell, VIA1, None)
-    via2 = _region(layout, top_cell, VIA2, None)
-    labels = {
-        "Metal1": _labels(layout, top_cell, METAL1_TEXT),
-        "Metal2": _labels(layout, top_cell, METAL2_TEXT),
-        "Metal3": _labels(layout, top_cell, METAL3_TEXT),
-    }
+    vias = [_region(layout, top_cell, layer, None) for layer in (VIA1, VIA2, VIA3, VIA4)]
+    labels = [_labels(layout, top_cell, layer)
+              for layer in (METAL1_TEXT, METAL2_TEXT, METAL3_TEXT, METAL4_TEXT, METAL5_TEXT)]
 
     reach = CONTACT_REACH_UM / dbu
     for polygon, holes in guard_rings:
@@ -227,23 +234,20 @@ def _evaluate(gds_path, top, cell, net):
                     break
 
         # net tie traced with Region interactions, repeated until no metal grows
-        net_metal1 = metal1.interacting(covered)
-        net_metal2 = kdb.Region()
-        net_metal3 = kdb.Region()
+        tied = [metals[0].interacting(covered)] + [kdb.Region() for _ in metals[1:]]
         size = -1
-        while size != net_metal1.count() + net_metal2.count() + net_metal3.count():
-            size = net_metal1.count() + net_metal2.count() + net_metal3.count()
-            net_metal2 = net_metal2 + metal2.interacting(via1.interacting(net_metal1))
-            net_metal3 = net_metal3 + metal3.interacting(via2.interacting(net_metal2))
-            net_metal2 = net_metal2 + metal2.interacting(via2.interacting(net_metal3))
-            net_metal1 = net_metal1 + metal1.interacting(via1.interacting(net_metal2))
-            for region in (net_metal1, net_metal2, net_metal3):
+        while size != sum(region.area() for region in tied):
+            size = sum(region.area() for region in tied)
+            for level, via in enumerate(vias):
+                tied[level + 1] += metals[level + 1].interacting(via.interacting(tied[level]))
+            for level, via in reversed(list(enumerate(vias))):
+                tied[level] += metals[level].interacting(via.interacting(tied[level + 1]))
+            for region in tied:
                 region.merge()
 
         names = set()
-        for metal, region in (("Metal1", net_metal1), ("Metal2", net_metal2),
-                              ("Metal3", net_metal3)):
-            for text, position in labels[metal]:
+        for region, found in zip(tied, labels):
+            for text, position in found:
                 probe = kdb.Region(kdb.Box(position, position).enlarged(1, 1))
                 if not region.interacting(probe).is_empty():
                     names.add(text)
@@ -262,7 +266,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m mastro.rules.guard_ring")
     parser.add_argument("gds")
     parser.add_argument("--top")
-    parser.add_argument("--cell", default="ring")
+    parser.add_argument("--cell", default="quad_ring")
     parser.add_argument("--net", default="VSS")
     args = parser.parse_args(argv)
 

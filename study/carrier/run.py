@@ -19,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from mastro.measure import MeasureError, duty_cycle, read_table  # noqa: E402
+from mastro.measure import MeasureError, crossings, duty_cycle, read_table  # noqa: E402
 
 NETLIST   = ROOT / "build" / "netlist" / "carrier.spice"
 BENCHES   = ROOT / "benches"
@@ -354,6 +354,164 @@ def command_skew(args):
         print()
 
 
+# loaded node, its complement and the group whose matching rule it sets
+CAP_NODES  = (("i", "ib", "ring"), ("q", "qb", "ring"), ("bi", "bib", "buffer"))
+CAP_STEPS  = (0.5, 1.0, 2.0)    # fF
+CAP_SHARE  = 0.5                # % of the 2 % duty-difference budget
+CAP_PROBES = NODES + ("q", "qb", "bi", "bib")
+
+
+def edge_lag_ps(table, node, partner, level, start):
+    """Mean time by which the edges of NODE follow the nearest opposite edges of PARTNER."""
+    t = table["time"]
+    means = []
+    for rising in (True, False):
+        own = crossings(t, table[f"v(xdut.{node})"], level, rising)
+        other = crossings(t, table[f"v(xdut.{partner})"], level, not rising)
+        own = own[own > start]
+        nearest = other[np.abs(other[None, :] - own[:, None]).argmin(axis=1)]
+        means.append(np.mean(own - nearest))
+    return float(np.mean(means)) * 1e12
+
+
+def output_devices(text, subckt="phase_buffer"):
+    """(model, width in um, fingers) of each device of SUBCKT whose drain is OUT."""
+    match = re.search(rf"^\.subckt {subckt} .*?^\.ends {subckt}\s*$", text, re.M | re.S)
+    if not match:
+        raise SystemExit(f"no subcircuit {subckt} in the netlist")
+    devices = []
+    for line in match.group(0).splitlines():
+        fields = line.split()
+        if fields and fields[0].upper().startswith("XM") and fields[1] == "OUT":
+            width = float(re.search(r"\bw=([0-9.]+)u", line).group(1))
+            fingers = int(re.search(r"\bng=(\d+)", line).group(1))
+            devices.append((fields[5], width, fingers))
+    return devices
+
+
+def drive_current(corner, model, width, fingers):
+    """Mean of the currents at (Vgs, Vds) = (VDD, VDD/2) and (VDD/2, VDD) of one device."""
+    vdd = CORNERS[corner][1]
+    low, high = (vdd, 0) if "pmos" in model else (0, vdd)
+    text = header(corner, "", f"{corner} {model} drive") + f"""
+Vhi dhi 0 {vdd / 2:g}
+Vlo dlo 0 {high:g}
+Vg1 g1  0 {high:g}
+Vg2 g2  0 {vdd / 2:g}
+Vs  s   0 {low:g}
+XM1 dhi g1 s s {model} w={width:g}u l=0.13u ng={fingers} m=1
+XM2 dlo g2 s s {model} w={width:g}u l=0.13u ng={fingers} m=1
+.control
+op
+print abs(i(Vhi)) abs(i(Vlo))
+quit
+.endc
+.end
+"""
+    folder, _ = run(f"cap/{corner}/drive_{model}", text)
+    log = (folder / "ngspice.log").read_text()
+    values = [float(v) for v in re.findall(r"^abs\(i\(v\w+\)\)\s*=\s*([-+0-9.eE]+)", log, re.M)]
+    if len(values) != 2:
+        raise SystemExit(f"no drive currents in {folder}/ngspice.log")
+    return sum(values) / 2
+
+
+def cap_fit(steps, values):
+    slope, offset = np.polyfit(steps, values, 1)
+    residual = np.asarray(values) - (slope * np.asarray(steps) + offset)
+    return float(slope), float(np.sqrt(np.mean(residual ** 2)))
+
+
+def command_cap(args):
+    """Extra capacitance on one ring or buffer node at a time, at the channel."""
+    steps = (0.0,) + CAP_STEPS
+    slopes = {}
+    for corner in args.corners:
+        vdd = CORNERS[corner][1]
+        vctrl = operating_vctrl(corner)
+        netlist = NETLIST.read_text()
+        cases = [(None, 0.0)] + [(node, step) for node, _, _ in CAP_NODES for step in CAP_STEPS]
+        jobs = []
+        for node, step in cases:
+            extra = "" if node is None else f"\nCX_{node} xdut.{node} 0 {step:g}f"
+            jobs.append((run, f"cap/{corner}/{node or 'none'}_{step:.1f}",
+                         point_deck(corner, netlist, vctrl, 8.0, wire_lines() + extra, CAP_PROBES,
+                                    f"{corner} {step:g} fF on {node}")))
+        records = {}
+        for (node, step), (folder, _) in zip(cases, parallel(jobs)):
+            row = point_figures(folder, vdd)
+            if not row.get("frequency"):
+                raise SystemExit(f"{folder}: {row.get('why', 'stops')}")
+            table = read_table(folder / "run.txt")
+            row["lags"] = {name: edge_lag_ps(table, name, partner, vdd / 2, row["start"])
+                            for name, partner, _ in CAP_NODES}
+            records[node, step] = row
+
+        # cases
+        print(f"{corner} ({vdd} V), VCTRL {vctrl:.4f} V\n")
+        head = ["node", "dC fF", "f GHz", "GP %", "GN %", "diff %", "DP-DN %", "lag ps",
+                "f0 dBc", "3f0 dBc"]
+        widths = [5, 6, 7, 7, 7, 7, 8, 8, 7, 8]
+        rule = print_head(head, widths)
+        for name, _, _ in CAP_NODES:
+            for step in steps:
+                row = records[(None, 0.0) if step == 0 else (name, step)]
+                duties = row["duties"]
+                spurs = row["spurs"] or (math.nan, math.nan)
+                cells = [name.upper(), f"{step:.1f}", f"{row['frequency']:.3f}",
+                         f"{duties['duty_p'] * 100:.2f}", f"{duties['duty_n'] * 100:.2f}",
+                         f"{(duties['duty_p'] - duties['duty_n']) * 100:+.3f}",
+                         f"{(row['duty_dp'] - row['duty_dn']) * 100:+.3f}",
+                         f"{row['lags'][name]:+.2f}", f"{spurs[0]:.1f}", f"{spurs[1]:.1f}"]
+                print_row(cells, widths)
+        print(rule)
+        print()
+
+        # slopes over 0 to 2 fF
+        for name, _, _ in CAP_NODES:
+            rows = [records[(None, 0.0) if step == 0 else (name, step)] for step in steps]
+            slopes[corner, name] = {
+                "diff": cap_fit(steps, [(r["duties"]["duty_p"] - r["duties"]["duty_n"]) * 100
+                                        for r in rows]),
+                "doubler": cap_fit(steps, [(r["duty_dp"] - r["duty_dn"]) * 100 for r in rows]),
+                "lag": cap_fit(steps, [r["lags"][name] for r in rows]),
+                "period_ps": 1e3 / rows[0]["frequency"]}
+
+        # hand estimate for BI
+        # BI shares each I edge of the doubler with BIB, so a delay t on BI alone moves
+        # those edges by t/2, and DP-DN falls by t over one carrier period.
+        currents = {model: drive_current(corner, model, width, fingers)
+                    for model, width, fingers in output_devices(netlist)}
+        delay = float(np.mean([vdd / 2 * 1e-15 / current for current in currents.values()])) * 1e12
+        measured = slopes[corner, "bi"]
+        drives = ", ".join(f"{model} {current * 1e3:.3f} mA" for model, current in currents.items())
+        print(f"hand estimate for BI: effective currents {drives}, delay {delay:.3f} ps/fF, "
+              f"DP-DN {-delay / measured['period_ps'] * 100:+.3f} %/fF")
+        print(f"measured for BI: lag {measured['lag'][0]:+.3f} ps/fF, DP-DN "
+              f"{measured['doubler'][0]:+.3f} %/fF, diff {measured['diff'][0]:+.3f} %/fF, "
+              f"chain gain {measured['diff'][0] / measured['doubler'][0]:.2f}\n")
+
+    # sensitivities and bounds
+    print(f"duty difference per fF, straight line over 0 to {steps[-1]:g} fF\n")
+    head = ["node", "corner", "diff %/fF", "rms %", "DP-DN %/fF", "lag ps/fF"]
+    widths = [5, 8, 10, 6, 11, 11]
+    rule = print_head(head, widths)
+    for name, _, _ in CAP_NODES:
+        for corner in args.corners:
+            slope = slopes[corner, name]
+            cells = [name.upper(), corner, f"{slope['diff'][0]:+.3f}", f"{slope['diff'][1]:.3f}",
+                     f"{slope['doubler'][0]:+.3f}", f"{slope['lag'][0]:+.3f}"]
+            print_row(cells, widths)
+    print(rule)
+    print()
+    for group in ("ring", "buffer"):
+        worst = max(abs(slopes[corner, name]["diff"][0]) for name, _, member in CAP_NODES
+                    if member == group for corner in args.corners)
+        print(f"{group} group: worst {worst:.3f} %/fF, bound {CAP_SHARE / worst:.2f} fF "
+              f"for {CAP_SHARE:g} % of duty difference")
+    print()
+
+
 def command_mc(args):
     corner = args.corners[0]
     vdd = CORNERS[corner][1]
@@ -516,15 +674,15 @@ def command_cost(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="study/carrier/run.py")
-    parser.add_argument("study", choices=["range", "skew", "mc", "blocks", "off", "cost"])
+    parser.add_argument("study", choices=["range", "skew", "cap", "mc", "blocks", "off", "cost"])
     parser.add_argument("--corners", nargs="+", default=["tt", "ss_hot", "ff_cold"])
     parser.add_argument("--samples", type=int, default=40)
     parser.add_argument("--bare", action="store_true", help="no wire estimates")
     args = parser.parse_args(argv)
     if not NETLIST.is_file():
         raise SystemExit(f"{NETLIST} is missing; run make netlists first")
-    {"range": command_range, "skew": command_skew, "mc": command_mc, "blocks": command_blocks,
-     "off": command_off, "cost": command_cost}[args.study](args)
+    {"range": command_range, "skew": command_skew, "cap": command_cap, "mc": command_mc,
+     "blocks": command_blocks, "off": command_off, "cost": command_cost}[args.study](args)
     return 0
 
 

@@ -15,7 +15,7 @@ from pathlib import Path
 
 
 ROOT = Path(__file__).resolve().parents[2]
-SCHEMATIC = ROOT / "schematic"
+SCHEMATIC = ROOT / "study" / "ring" / "schematic"
 CONVERTER = SCHEMATIC / "cml2cmos.spice"
 BUILD = ROOT / "build" / "study" / "ring"
 SPICEINIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
@@ -326,7 +326,7 @@ NUMBER = re.compile(r"^\s*([A-Za-z_][\w()#.]*)\s*=\s*([-+0-9.eE]+)")
 
 def run_deck(name, text):
     folder = BUILD / WIRE_NAME / name
-    if SCHEMATIC != ROOT / "schematic":
+    if SCHEMATIC != ROOT / "study" / "ring" / "schematic":
         folder = BUILD / WIRE_NAME / SCHEMATIC.name / name
     if CONVERTER != SCHEMATIC / "cml2cmos.spice":
         folder = folder.parent / CONVERTER.stem / name
