@@ -672,9 +672,104 @@ def command_cost(args):
           f"longest single run: {longest[0]} at {longest[1]}, {longest[3]:.0f} s\n")
 
 
+# ----------------------------------------------------------------------------
+# Schematic against extraction
+# ----------------------------------------------------------------------------
+
+MERGED  = ROOT / "build" / "extracted" / "carrier.merged.spice"
+POINT   = re.compile(r"# vctrl\s+([\d.]+) V\s+carrier\s+([\d.]+) GHz.*least swing\s+([\d.]+)%"
+                     r"\s+duty\s+([\d.]+)%\s+([\d.]+)%")
+FIGURE  = re.compile(r"^(\w+) = ([-\d.eE+]+)$")
+
+
+def signoff_sim(bench, corner, view):
+    """Run one signoff bench at one corner on the schematic or the extraction; its logs."""
+    out = BUILD / "compare" / view / bench / corner
+    command = ["signoff", "sim", "signoff/uwb_synth.toml", bench, "--corner", corner, "--out", str(out)]
+    if view == "schematic":
+        command.append("--schematic")
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    logs = [out / "spec" / bench / corner / name for name in ("run.log", "post.log")]
+    if result.returncode != 0 or not all(log.is_file() for log in logs):
+        raise SystemExit(f"signoff sim {bench} {corner} {view} failed:\n{result.stdout[-2000:]}")
+    return "".join(log.read_text() for log in logs)
+
+
+def log_figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def compare_corner(corner, view):
+    tune = signoff_sim("tune", corner, view)
+    startup = log_figures(signoff_sim("startup", corner, view))
+    figures = log_figures(tune)
+    points = [tuple(float(g) for g in m.groups()) for m in POINT.finditer(tune)]
+    if not points or "f_high_ghz" not in figures or "t_start_ns" not in startup:
+        raise SystemExit(f"{corner} {view}: the tune or startup log lacks its figures")
+    top = max(points, key=lambda p: p[1])
+    return (figures["f_low_ghz"], figures["f_high_ghz"], top[2], figures["duty_diff_high_pct"],
+            figures["duty_diff_op_pct"], startup["t_start_ns"])
+
+
+def command_compare(args):
+    from mastro.rules.matching import capacitances
+    if not MERGED.is_file():
+        raise SystemExit(f"{MERGED} is missing; run make pex first")
+    jobs = [(corner, view) for corner in args.corners for view in ("schematic", "extracted")]
+    with ThreadPoolExecutor(max_workers=min(WORKERS, len(jobs))) as pool:
+        rows = dict(zip(jobs, pool.map(lambda job: compare_corner(*job), jobs)))
+
+    print("Tuning range, leg gates and start-up, schematic against extraction")
+    widths = (8, 10, 8, 8, 9, 10, 10, 9)
+    rule = print_head(("corner", "netlist", "f_low", "f_high", "swing %", "diff hi %",
+                       "diff op %", "start ns"), widths)
+    for corner, view in jobs:
+        f_low, f_high, swing, high, op, start = rows[(corner, view)]
+        print_row((corner, view, f"{f_low:.3f}", f"{f_high:.3f}", f"{swing:.1f}", f"{high:.2f}",
+                   f"{op:.2f}", f"{start:.3f}"), widths)
+    print(rule)
+
+    totals = capacitances(MERGED)
+    print()
+    print("Extracted capacitance per node, fF")
+    widths = (8, 8, 8, 8, 8, 8, 8, 8)
+    nets = ("I", "IB", "Q", "QB", "BI", "BIB", "BQ", "BQB")
+    rule = print_head(nets, widths)
+    print_row(tuple(f"{totals[n.lower()]:.2f}" for n in nets), widths)
+    print(rule)
+
+
+def command_merge(args):
+    """One ss_hot point on Magic's extraction, every finger a device, and on the merged one."""
+    netlists = {"fingers": ROOT / "build" / "extracted" / "carrier.spice", "merged": MERGED}
+    for path in netlists.values():
+        if not path.is_file():
+            raise SystemExit(f"{path} is missing; run make pex first")
+    jobs = [(run, f"merge/{name}", point_deck("ss_hot", f".include {path}", 0.8, 8.0, "",
+                                              ("gp", "gn", "i", "ib"), f"merge check, {name}"))
+            for name, path in netlists.items()]
+    done = parallel(jobs)
+    widths = (10, 10, 9, 9, 8)
+    rule = print_head(("netlist", "f GHz", "GP %", "GN %", "CPU s"), widths)
+    for name, (folder, cpu) in zip(netlists, done):
+        record = point_figures(folder, CORNERS["ss_hot"][1])
+        if not record["ok"]:
+            raise SystemExit(f"{name}: {record.get('why') or record['faults']}")
+        duties = record["duties"]
+        print_row((name, f"{record['frequency']:.6f}", f"{duties['duty_p'] * 100:.3f}",
+                   f"{duties['duty_n'] * 100:.3f}", f"{cpu:.1f}"), widths)
+    print(rule)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="study/carrier/run.py")
-    parser.add_argument("study", choices=["range", "skew", "cap", "mc", "blocks", "off", "cost"])
+    parser.add_argument("study", choices=["range", "skew", "cap", "mc", "blocks", "off", "cost",
+                                          "compare", "merge"])
     parser.add_argument("--corners", nargs="+", default=["tt", "ss_hot", "ff_cold"])
     parser.add_argument("--samples", type=int, default=40)
     parser.add_argument("--bare", action="store_true", help="no wire estimates")
@@ -682,7 +777,8 @@ def main(argv=None):
     if not NETLIST.is_file():
         raise SystemExit(f"{NETLIST} is missing; run make netlists first")
     {"range": command_range, "skew": command_skew, "cap": command_cap, "mc": command_mc,
-     "blocks": command_blocks, "off": command_off, "cost": command_cost}[args.study](args)
+     "blocks": command_blocks, "off": command_off, "cost": command_cost,
+     "compare": command_compare, "merge": command_merge}[args.study](args)
     return 0
 
 

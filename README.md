@@ -15,7 +15,9 @@ Two commands are needed. The first builds every layout (build/gds/) and netlist
     make
     make check
 
-`make check` runs pytest, the project's own guard-ring layout rule, and
+`make check` runs pytest, the project's own layout rules (the substrate guard
+ring around the ring oscillator, and the load matching of the ring nodes and
+the phase-buffer outputs on the extracted carrier), and
 `signoff run signoff/uwb_synth.toml`. `.ci/run` installs a Python 3.11 virtual
 environment with klayout, numpy, scipy, jinja2 and pytest, and calls `make check`.
 
@@ -54,17 +56,25 @@ deck.
 
 ## 4  Cells
 
-The cells that signoff judges are listed in the following table. The carrier
-path is designed at schematic level and is not drawn yet, so signoff holds its
-rows to the schematic. The CML cells are the first carrier path, which missed
-its budget. They keep their layouts and their DRC, LVS and extraction checks
-until the carrier path is drawn, and no bench reads them any more.
+Every block is drawn as two device rows facing one routing channel, the
+n-row on the substrate ring's lower side and the p-row under an n-well tap
+strip, so that both supplies run as straps beside their rows. The carrier
+places its blocks in two such rows about a channel of Metal5 tracks, with the
+ring in the middle of the lower row and the doubler above it, each side the
+mirror image of the other. The benches run on the carrier's extraction with
+its parallel fingers merged (`make pex`). The cells that signoff judges are
+listed in the following table.
 
-| cell      | content                                              | layout            |
-|-----------|------------------------------------------------------|-------------------|
-| carrier   | quadrature ring, bias, phase buffers, doubler, chains and legs | none yet; rows held to the schematic |
-| uwb_synth | CML ring, its bias and both converters               | drawn (CML path)  |
-| ring      | three CML delay cells in a substrate ring            | drawn (CML path)  |
-| ring_bias | bias of the CML ring                                 | drawn (CML path)  |
-| cml2cmos  | CML to CMOS converter                                | drawn (CML path)  |
+| cell         | content                                                  |
+|--------------|----------------------------------------------------------|
+| uwb_synth    | the top cell, which holds the carrier until the DCA banks join it |
+| carrier      | quadrature ring, bias, phase buffers, doubler, chains and legs |
+| quad_ring    | both ring stages, mirrored, in one substrate guard ring  |
+| carrier_bias | VCTRL to the starving biases VBN and VBP                 |
+| phase_buffer | three-inverter buffer of one phase                       |
+| doubler      | XNOR and XOR of the phases, its halves mirrored          |
+| chain        | tapered driver of one leg gate                           |
+| leg          | half-bridge leg                                          |
 
+The CML cells of the first carrier path, which missed its budget, are kept
+under study/ring/schematic/ as the record of that study.
