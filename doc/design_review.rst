@@ -108,9 +108,11 @@ none, the test or run that covers it, and its status at commit 66f431c.
        what sets the low end at ff_cold.
      - [[fault]] entries tail_shrunk_f_low and tail_shrunk_f_high; ring study,
        section 6.
-     - Open. Both entries run but cannot be caught until f_low and f_high are
-       read at the leg gates, and both stand in signoff/pending. At ff_cold the
-       converter, not the ring, sets the low end.
+     - Met on the drawn carrier (commit 9ba0f0d). Under the fault f_high
+       falls to 2.48 GHz at ss_hot, and at ff_cold the skewed ring leaves a gap
+       in the tuning range, which fails both rows. The f_low entry is caught
+       only through that gap, because the low end itself falls (1.16 GHz at
+       ss_hot).
    * - R9
      - The yield row's thresholds would be constants in the bench's post script,
        outside the lock.
@@ -247,14 +249,18 @@ status on the carrier schematic of commit 844b941.
        for matching; the chains keep a duty gain near 1 at 4 GHz at ss_hot; the
        sensitivity is measured at tt 1.08 V and ss_hot, and the duty in Monte
        Carlo.
-     - Carrier study, sections 7 and 8 (``run.py skew``, ``run.py mc``). The
-       layout rule comes with the drawn carrier.
+     - Carrier study, sections 7, 8, 12 and 13 (``run.py skew``, ``run.py
+       mc``, ``run.py cap``, ``run.py compare``); ``make rules`` with the
+       planted case ring_node_loaded.
      - Not met. At tt and 1.08 V the chains' duty gain is about 1 and a 5 %
        stage skew gives 1.6 % of duty difference; at ss_hot the gain is about
        2 and 5 % gives 2.8 %. In mismatch 27 of 40 samples hold every duty and
-       spur budget at tt and 1.08 V, and 15 of 40 at ss_hot; the phase buffers
-       and the chains carry the spread (carrier study, sections 7 and 8). The
-       layout rule is not written.
+       spur budget at tt and 1.08 V, and 15 of 40 at ss_hot (schematic of
+       844b941). The layout rule holds on the drawn carrier (0.20 fF on the
+       ring, 0.19 fF on the buffers, against 0.85 and 1.46 fF) and fails its
+       planted case, but after extraction the leg gates' duties near the
+       channel are 2.63 % apart at ss_hot, because the chains' duty gain
+       there is about 4.4 (carrier study, section 13).
    * - R12
      - msb_half_width sits on the limit: the faulted rejection is 17.3 to
        18.05 dB for plausible transfer curves, so the fault is a likely miss.
@@ -281,3 +287,44 @@ status on the carrier schematic of commit 844b941.
      - Met on the schematic. With EN low both leg gates rest high at every
        corner, and with a bank stand-in closed the load carries under 0.1 pA
        (carrier study, section 5).
+
+5  Status of the drawn carrier
+==============================
+
+The carrier path is drawn and signed off on its extraction. Its figures at
+commit 9ba0f0d are given in the following table, from ``signoff run
+signoff/uwb_synth.toml`` and ``python study/carrier/run.py compare`` (carrier
+study, section 13).
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - budget
+     - measured
+   * - carrier f_high at ss_hot, extracted
+     - >= 4.4 GHz (row 4.0 GHz)
+     - 4.457 GHz
+   * - carrier f_low at ff_cold, extracted
+     - <= 2.8 GHz (row 3.1 GHz)
+     - 2.041 GHz
+   * - leg-gate swing at f_high
+     - >= 90 % of VDD
+     - 91.4 to 91.7 %
+   * - extracted wire on a ring node
+     - <= 8 fF
+     - 31 to 32 fF of extracted capacitance, about 24 fF of it wire
+   * - leg-gate duty difference near 3993.6 MHz
+     - <= 2 %
+     - 0.63 % at tt, 2.63 % at ss_hot, 0.33 % at ff_cold
+   * - ring and buffer load matching (own rule)
+     - 0.85 fF and 1.46 fF
+     - 0.20 fF and 0.19 fF
+
+The ring reaches its range only because its stage and bias were made 1.5
+times as wide after the first extraction; at the study's sizes f_high was
+3.65 GHz at ss_hot. Both tail_shrunk entries are caught on the extraction:
+the f_high entry because f_high falls to 2.48 GHz at ss_hot, and both entries
+because the skewed ring leaves a gap in the tuning range at ff_cold, where the
+tune bench then prints a failing range. No row was eased.
+
