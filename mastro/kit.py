@@ -4,6 +4,7 @@
 
 import os
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -104,7 +105,16 @@ def load_pcells():
     for path in (python, os.path.join(python, "pycell4klayout-api", "source", "python")):
         if path not in sys.path:
             sys.path.insert(0, path)
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit writes each PCell module to a fixed name in the temporary
+    # folder while it loads, so two builds that start together can remove
+    # each other's file. Each load gets a temporary folder of its own.
+    previous = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="mastro-pcells-") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = previous
     if db.Library.library_by_name("SG13_dev") is None:
         raise RuntimeError("SG13_dev PCell library did not register")
     _pcells_loaded = True

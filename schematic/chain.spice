@@ -8,32 +8,35 @@
 * ss_hot. A wide footer behaves almost like VSS, and two adjacent gated
 * stages cancel what is left. The footer nodes rest at VDD with EN low,
 * where nothing can pull them down.
+* Every stage is 1.2 times the study's size. The drawn chain at the study's
+* size fell below 90 % of VDD at the leg gate under the ring's top speed at
+* ff_cold, which left a gap in the tuning range.
 .subckt chain IN OUT EN VDD VSS
 
 * stages 1 and 2
-XM1  N1   IN   VDD  VDD sg13_lv_pmos w=11.6u  l=0.13u ng=8  m=1
-XM2  N1   IN   VSS  VSS sg13_lv_nmos w=6u     l=0.13u ng=4  m=1
-XM3  N2   N1   VDD  VDD sg13_lv_pmos w=10.35u l=0.13u ng=5  m=1
-XM4  N2   N1   VSS  VSS sg13_lv_nmos w=4.5u   l=0.13u ng=3  m=1
+XM1  N1   IN   VDD  VDD sg13_lv_pmos w=13.9u  l=0.13u ng=10 m=1
+XM2  N1   IN   VSS  VSS sg13_lv_nmos w=7.2u   l=0.13u ng=5  m=1
+XM3  N2   N1   VDD  VDD sg13_lv_pmos w=12.42u l=0.13u ng=6  m=1
+XM4  N2   N1   VSS  VSS sg13_lv_nmos w=5.4u   l=0.13u ng=4  m=1
 
 * stages 3 and 4, gated
-XM5  N3   N2   VDD  VDD sg13_lv_pmos w=15.2u  l=0.13u ng=8  m=1
-XM6  N3   N2   F3   VSS sg13_lv_nmos w=6.6u   l=0.13u ng=4  m=1
-XM7  N4   N3   VDD  VDD sg13_lv_pmos w=22.54u l=0.13u ng=14 m=1
-XM8  N4   N3   F4   VSS sg13_lv_nmos w=9.8u   l=0.13u ng=5  m=1
+XM5  N3   N2   VDD  VDD sg13_lv_pmos w=18.2u  l=0.13u ng=10 m=1
+XM6  N3   N2   F3   VSS sg13_lv_nmos w=7.9u   l=0.13u ng=5  m=1
+XM7  N4   N3   VDD  VDD sg13_lv_pmos w=27.03u l=0.13u ng=17 m=1
+XM8  N4   N3   F4   VSS sg13_lv_nmos w=11.76u l=0.13u ng=6  m=1
 
 * footers, pull-ups and footer clamps
-XM9  F3   EN   VSS  VSS sg13_lv_nmos w=39.6u  l=0.13u ng=20 m=1
-XM10 F4   EN   VSS  VSS sg13_lv_nmos w=58.8u  l=0.13u ng=30 m=1
+XM9  F3   EN   VSS  VSS sg13_lv_nmos w=47.52u l=0.13u ng=24 m=1
+XM10 F4   EN   VSS  VSS sg13_lv_nmos w=70.56u l=0.13u ng=36 m=1
 XM11 N3   EN   VDD  VDD sg13_lv_pmos w=1u     l=0.13u ng=1  m=1
 XM12 N4   EN   VDD  VDD sg13_lv_pmos w=1u     l=0.13u ng=1  m=1
 XM13 F3   EN   VDD  VDD sg13_lv_pmos w=0.5u   l=0.13u ng=1  m=1
 XM14 F4   EN   VDD  VDD sg13_lv_pmos w=0.5u   l=0.13u ng=1  m=1
 
 * stages 5 and 6
-XM15 N5   N4   VDD  VDD sg13_lv_pmos w=33.4u  l=0.13u ng=20 m=1
-XM16 N5   N4   VSS  VSS sg13_lv_nmos w=14.5u  l=0.13u ng=10 m=1
-XM17 OUT  N5   VDD  VDD sg13_lv_pmos w=49.68u l=0.13u ng=24 m=1
-XM18 OUT  N5   VSS  VSS sg13_lv_nmos w=21.6u  l=0.13u ng=12 m=1
+XM15 N5   N4   VDD  VDD sg13_lv_pmos w=40.08u l=0.13u ng=24 m=1
+XM16 N5   N4   VSS  VSS sg13_lv_nmos w=17.4u  l=0.13u ng=12 m=1
+XM17 OUT  N5   VDD  VDD sg13_lv_pmos w=59.74u l=0.13u ng=29 m=1
+XM18 OUT  N5   VSS  VSS sg13_lv_nmos w=25.9u  l=0.13u ng=14 m=1
 
 .ends chain

@@ -42,9 +42,11 @@ def pairs(*groups):
 # the channel.
 PHASE_SIDES = {"I": "left", "IB": "left", "Q": "right", "QB": "right"}
 
-# the doubler's two halves, selected by I and by Q, in corresponding order
-DOUBLER_HALVES = (("XM1", "XM2", "XM3", "XM4", "XM9", "XM10", "XM11", "XM12"),
-                  ("XM5", "XM6", "XM7", "XM8", "XM13", "XM14", "XM15", "XM16"))
+# The doubler's two halves, selected by I and by Q, in corresponding order.
+# In each row an XNOR device, two XOR devices and an XNOR device follow each
+# other, so that both outputs have their devices about the same middle.
+DOUBLER_HALVES = (("XM1", "XM9", "XM3", "XM11", "XM2", "XM10", "XM4", "XM12"),
+                  ("XM5", "XM13", "XM7", "XM15", "XM6", "XM14", "XM8", "XM16"))
 
 # Floorplan: the lower row faces up into the channel and the upper row, drawn
 # upside down, faces down into it. The ring sits in the middle of the lower
