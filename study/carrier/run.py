@@ -713,7 +713,8 @@ def compare_corner(corner, view):
         raise SystemExit(f"{corner} {view}: the tune or startup log lacks its figures")
     top = max(points, key=lambda p: p[1])
     return (figures["f_low_ghz"], figures["f_high_ghz"], top[2], figures["duty_diff_high_pct"],
-            figures["duty_diff_op_pct"], startup["t_start_ns"])
+            figures["duty_p_op_pct"], figures["duty_n_op_pct"], figures["duty_diff_op_pct"],
+            startup["t_start_ns"])
 
 
 def command_compare(args):
@@ -725,13 +726,13 @@ def command_compare(args):
         rows = dict(zip(jobs, pool.map(lambda job: compare_corner(*job), jobs)))
 
     print("Tuning range, leg gates and start-up, schematic against extraction")
-    widths = (8, 10, 8, 8, 9, 10, 10, 9)
-    rule = print_head(("corner", "netlist", "f_low", "f_high", "swing %", "diff hi %",
-                       "diff op %", "start ns"), widths)
+    widths = (8, 10, 7, 7, 8, 8, 7, 7, 8, 8)
+    rule = print_head(("corner", "netlist", "f_low", "f_high", "swing %", "diff hi", "GP op",
+                       "GN op", "diff op", "start ns"), widths)
     for corner, view in jobs:
-        f_low, f_high, swing, high, op, start = rows[(corner, view)]
+        f_low, f_high, swing, high, duty_p, duty_n, op, start = rows[(corner, view)]
         print_row((corner, view, f"{f_low:.3f}", f"{f_high:.3f}", f"{swing:.1f}", f"{high:.2f}",
-                   f"{op:.2f}", f"{start:.3f}"), widths)
+                   f"{duty_p:.2f}", f"{duty_n:.2f}", f"{op:.2f}", f"{start:.3f}"), widths)
     print(rule)
 
     totals = capacitances(MERGED)
