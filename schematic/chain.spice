@@ -10,7 +10,10 @@
 * where nothing can pull them down.
 * Every stage is 1.2 times the study's size. The drawn chain at the study's
 * size fell below 90 % of VDD at the leg gate under the ring's top speed at
-* ff_cold, which left a gap in the tuning range.
+* ff_cold, which left a gap in the tuning range. The last NMOS is 1.2 times
+* wider again: after extraction the chain lengthened the leg gate's high time
+* at ss_hot by about 3.5 % near the channel and at tt by 0.2 %, and this pull
+* shortens it by 2.0 % at ss_hot and 1.2 % at tt.
 .subckt chain IN OUT EN VDD VSS
 
 * stages 1 and 2
@@ -37,6 +40,6 @@ XM14 F4   EN   VDD  VDD sg13_lv_pmos w=0.5u   l=0.13u ng=1  m=1
 XM15 N5   N4   VDD  VDD sg13_lv_pmos w=40.08u l=0.13u ng=24 m=1
 XM16 N5   N4   VSS  VSS sg13_lv_nmos w=17.4u  l=0.13u ng=12 m=1
 XM17 OUT  N5   VDD  VDD sg13_lv_pmos w=59.74u l=0.13u ng=29 m=1
-XM18 OUT  N5   VSS  VSS sg13_lv_nmos w=25.9u  l=0.13u ng=14 m=1
+XM18 OUT  N5   VSS  VSS sg13_lv_nmos w=31.08u l=0.13u ng=14 m=1
 
 .ends chain
