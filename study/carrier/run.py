@@ -286,15 +286,17 @@ def print_range(corner, rows):
     return low, high
 
 
-def operating_vctrl(corner):
-    """VCTRL for the channel at CORNER, from a sweep with the wire estimates."""
-    return vctrl_for(sweep(corner, grid=[round(0.5 + 0.05 * k, 2) for k in range(9)]))
+def operating_vctrl(corner, netlist=None, wires=True):
+    """VCTRL for the channel at CORNER, from a sweep with the wire estimates or without."""
+    grid = [round(0.5 + 0.05 * k, 2) for k in range(9)]
+    return vctrl_for(sweep(corner, wires=wires, grid=grid, netlist=netlist))
 
 
-def mismatch_rows(corner, netlist, vctrl, seeds, tag):
+def mismatch_rows(corner, netlist, vctrl, seeds, tag, wires=True):
     """Figures of one mismatch run a seed, in seed order."""
+    wire = wire_lines() if wires else ""
     jobs = [(run, f"{tag}/{seed}",
-             point_deck(corner, netlist, vctrl, 8.0, wire_lines(), NODES, f"{tag} seed {seed}",
+             point_deck(corner, netlist, vctrl, 8.0, wire, NODES, f"{tag} seed {seed}",
                         mismatch=True), seed)
             for seed in seeds]
     return [point_figures(folder, CORNERS[corner][1]) for folder, _ in parallel(jobs)]
@@ -515,11 +517,18 @@ def command_cap(args):
 def command_mc(args):
     corner = args.corners[0]
     vdd = CORNERS[corner][1]
-    vctrl = operating_vctrl(corner)
+    if args.extracted:
+        # the merged extraction, whose devices carry m, so each mismatch draw
+        # scales with the whole device's area as the kit's model does
+        if not MERGED.is_file():
+            raise SystemExit(f"{MERGED} is missing; run make pex first")
+        netlist, wires, tag = MERGED.read_text(), False, f"mc/extracted/{corner}"
+    else:
+        netlist, wires, tag = NETLIST.read_text(), True, f"mc/{corner}"
+    vctrl = operating_vctrl(corner, netlist, wires)
     seeds = [1000 + k for k in range(args.samples)]
     records = []
-    for seed, row in zip(seeds, mismatch_rows(corner, NETLIST.read_text(), vctrl, seeds,
-                                              f"mc/{corner}")):
+    for seed, row in zip(seeds, mismatch_rows(corner, netlist, vctrl, seeds, tag, wires)):
         if not row.get("frequency"):
             print(f"seed {seed}: {row.get('why')}")
             continue
@@ -774,6 +783,8 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", default=["tt", "ss_hot", "ff_cold"])
     parser.add_argument("--samples", type=int, default=40)
     parser.add_argument("--bare", action="store_true", help="no wire estimates")
+    parser.add_argument("--extracted", action="store_true",
+                        help="mc on the merged extraction of make pex")
     args = parser.parse_args(argv)
     if not NETLIST.is_file():
         raise SystemExit(f"{NETLIST} is missing; run make netlists first")
