@@ -108,7 +108,7 @@ none, the test or run that covers it, and its status at commit 66f431c.
        what sets the low end at ff_cold.
      - [[fault]] entries tail_shrunk_f_low and tail_shrunk_f_high; ring study,
        section 6.
-     - Met on the drawn carrier (commit 97a7b70). Under the fault f_high
+     - Met on the drawn carrier (commit ea2fe37). Under the fault f_high
        falls to 2.39 GHz at ss_hot, and at ff_cold the skewed ring leaves a gap
        in the tuning range, which fails both rows. The f_low entry is caught
        only through that gap, because the low end itself falls (1.12 GHz at
@@ -258,9 +258,11 @@ status on the carrier schematic of commit 844b941.
        spur budget at tt and 1.08 V, and 15 of 40 at ss_hot (schematic of
        844b941). The layout rule holds on the drawn carrier (0.20 fF on the
        ring, 0.19 fF on the buffers, against 0.85 and 1.46 fF) and fails its
-       planted case. After extraction the leg gates' duties near the channel
-       are 1.23 % apart at ss_hot, but each is above 52 % there (carrier
-       study, section 13).
+       planted case. After extraction, and a wider last NMOS in the chains,
+       the leg gates' duties near the channel lie within 48.9 % and 51.6 %
+       at every corner and are at most 1.26 % apart. In mismatch on the
+       extraction 12 of 40 samples hold every budget at tt and 1.08 V and 1
+       of 40 at ss_hot (carrier study, sections 13.1 and 13.4).
    * - R12
      - msb_half_width sits on the limit: the faulted rejection is 17.3 to
        18.05 dB for plausible transfer curves, so the fault is a likely miss.
@@ -292,7 +294,7 @@ status on the carrier schematic of commit 844b941.
 ==============================
 
 The carrier path is drawn and signed off on its extraction. Its figures at
-commit 97a7b70 are given in the following table, from ``signoff run
+commit ea2fe37 are given in the following table, from ``signoff run
 signoff/uwb_synth.toml`` and ``python study/carrier/run.py compare`` (carrier
 study, section 13).
 
@@ -304,22 +306,23 @@ study, section 13).
      - measured
    * - carrier f_high at ss_hot, extracted
      - >= 4.4 GHz (row 4.0 GHz)
-     - 4.533 GHz
+     - 4.532 GHz
    * - carrier f_low at ff_cold, extracted
      - <= 2.8 GHz (row 3.1 GHz)
      - 2.049 GHz
    * - leg-gate swing at f_high
      - >= 90 % of VDD
-     - 92.3 to 99.4 %
+     - 95.7 to 100.3 %
    * - extracted wire on a ring node
      - <= 8 fF
      - 31 to 32 fF of extracted capacitance, about 24 fF of it wire
    * - leg-gate duty near 3993.6 MHz, each
      - 48 % to 52 %
-     - 50.1 to 50.2 % at tt, 52.4 and 53.7 % at ss_hot, 50.9 % at ff_cold
+     - 48.9 to 49.0 % at tt, 50.4 and 51.6 % at ss_hot, 50.1 to 50.2 % at
+       ff_cold
    * - leg-gate duty difference near 3993.6 MHz
      - <= 2 %
-     - 0.11 % at tt, 1.23 % at ss_hot, 0.06 % at ff_cold
+     - 0.11 % at tt, 1.26 % at ss_hot, 0.06 % at ff_cold
    * - ring and buffer load matching (own rule)
      - 0.85 fF and 1.46 fF
      - 0.27 fF and 0.22 fF
