@@ -52,34 +52,33 @@ def test_balanced_loads_pass(tmp_path):
     assert check(netlist(tmp_path)) == []
 
 
-@pytest.mark.parametrize("position", [0, 3], ids=["I", "QB"])
-def test_ring_just_inside_bound(tmp_path, position):
-    ring = with_load(RING_LOADS, position, 10.29)
-    assert check(netlist(tmp_path, ring=ring), ring_bound=0.30) == []
+# group, the larger node's position, the pair it lifts, and the bound's end
+# just inside and just past (fF)
+CASES = [
+    ("ring", 0, "I + IB", 0.30), ("ring", 3, "Q + QB", 0.30),
+    ("buffer", 0, "BI + BIB", 0.60), ("buffer", 3, "BQ + BQB", 0.60),
+]
 
 
-@pytest.mark.parametrize("position, stage", [(0, "I + IB"), (3, "Q + QB")])
-def test_ring_just_past_bound(tmp_path, position, stage):
-    ring = with_load(RING_LOADS, position, 10.31)
-    violations = check(netlist(tmp_path, ring=ring), ring_bound=0.30)
+def lifted(tmp_path, group, position, extra):
+    base = RING_LOADS if group == "ring" else BUFFER_LOADS
+    loads = with_load(base, position, base[position] + extra)
+    return netlist(tmp_path, **{group: loads}), 2 * base[position] + extra
+
+
+@pytest.mark.parametrize("group, position, pair, bound", CASES)
+def test_just_inside_bound(tmp_path, group, position, pair, bound):
+    path, _ = lifted(tmp_path, group, position, bound - 0.01)
+    assert check(path, **{f"{group}_bound": bound}) == []
+
+
+@pytest.mark.parametrize("group, position, pair, bound", CASES)
+def test_just_past_bound(tmp_path, group, position, pair, bound):
+    path, total = lifted(tmp_path, group, position, bound + 0.01)
+    violations = check(path, **{f"{group}_bound": bound})
     assert len(violations) == 1
-    assert violations[0].startswith("ring phase difference 0.310 fF")
-    assert f"largest {stage} 20.310 fF" in violations[0]
-
-
-@pytest.mark.parametrize("position", [0, 3], ids=["BI", "BQB"])
-def test_buffer_just_inside_bound(tmp_path, position):
-    buffer = with_load(BUFFER_LOADS, position, 5.59)
-    assert check(netlist(tmp_path, buffer=buffer), buffer_bound=0.60) == []
-
-
-@pytest.mark.parametrize("position, pair", [(0, "BI + BIB"), (3, "BQ + BQB")])
-def test_buffer_just_past_bound(tmp_path, position, pair):
-    buffer = with_load(BUFFER_LOADS, position, 5.61)
-    violations = check(netlist(tmp_path, buffer=buffer), buffer_bound=0.60)
-    assert len(violations) == 1
-    assert violations[0].startswith("buffer phase difference 0.610 fF")
-    assert f"largest {pair} 10.610 fF" in violations[0]
+    assert violations[0].startswith(f"{group} phase difference {bound + 0.01:.3f} fF")
+    assert f"largest {pair} {total:.3f} fF" in violations[0]
 
 
 def test_smaller_pair_is_named(tmp_path):
