@@ -10,7 +10,7 @@ SOURCES := $(shell find mastro schematic -name '*.py' -o -name '*.spice' -o -nam
 EXTRACTED := build/extracted/carrier.spice
 MERGED    := build/extracted/carrier.merged.spice
 
-.PHONY: all layouts netlists pex test rules signoff check clean
+.PHONY: all layouts netlists pex codes test rules signoff check clean
 
 all: netlists
 
@@ -37,6 +37,10 @@ build/netlist/%.spice:
 pex: netlists
 	$(SIGNOFF) extract -D merged= signoff/uwb_synth.toml carrier
 	$(PYTHON) -m mastro.pex $(EXTRACTED) $(MERGED)
+
+# envelope codes, regenerated only by hand
+codes:
+	$(PYTHON) benches/codes.py
 
 # ----------------------------------------------------------------------------
 # Checks

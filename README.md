@@ -44,6 +44,8 @@ everything that failed is listed in signoff/pending, which CI prints.
 | mastro/blocks/  | generators of the synthesizer's cells                    |
 | mastro/rules/   | the project's own layout rules                           |
 | mastro/measure.py | waveform figures used by the bench post scripts        |
+| mastro/envelope.py | sample-and-hold Gaussian envelope, DCA curve, code quantiser |
+| mastro/spectrum.py | pulse periodogram, rejection, amplitude and the yield figure |
 | schematic/      | hand-written leaf schematics, which the layout is drawn from |
 | benches/        | ngspice testbenches and their post scripts               |
 | study/          | design studies and their drivers                         |
@@ -53,6 +55,11 @@ everything that failed is listed in signoff/pending, which CI prints.
 
 For hand runs of ngspice, set PDK=ihp-sg13g2 and copy the kit's .spiceinit beside the
 deck.
+
+The pulse benches take their envelope codes from benches/codes.toml, which
+benches/codes.py generates (`make codes`). The build never regenerates it, so
+a fault build runs the committed table. The envelope and its codes are chosen
+in doc/envelope_study.rst.
 
 ## 4  Cells
 
