@@ -182,6 +182,18 @@ def closed(args):
           f"{shape:.4f} dB")
 
 
+def bins(_):
+    """Both rejections on the 10 MHz bins of the definition and on 0.5 MHz bins."""
+    print("envelope  bins      rej dB   rej10 dB")
+    for name, table in code_table.tables().items():
+        pulse = table["pulse"]
+        t = pulse.grid(STEP, before=1e-9, after=1e-9)
+        for span in (spectrum.SPAN, 20 * spectrum.SPAN):
+            f, psd = spectrum.periodogram(t, pulse.pulse(t), span=span)
+            rejection, rejection10, _ = spectrum.rejections(f, psd)
+            print(f"{name:8s}  {1e-6 / span:4.1f} MHz  {rejection:7.3f}  {rejection10:8.3f}")
+
+
 def codes(_):
     tables = code_table.tables()
     for name, table in tables.items():
@@ -249,6 +261,7 @@ def main():
         command.add_argument("--d", type=int, default=3)
         command.add_argument("--truncation", type=float)
         command.set_defaults(run=run)
+    commands.add_parser("bins").set_defaults(run=bins)
     commands.add_parser("codes").set_defaults(run=codes)
     commands.add_parser("fault").set_defaults(run=fault)
     args = parser.parse_args()
