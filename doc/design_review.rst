@@ -13,7 +13,7 @@ The findings below come from the design review of the plan, held before any
 design work on the requirements and the plan alone. Each is a concrete failing
 case worked through the plan without simulation. The following table keeps
 each finding with its failing case, its severity, the fix or the reason for
-none, the test or run that covers it, and its status at commit 66f431c.
+none, the test or run that covers it, and its status at commit 66f431c or at the later commit that it names.
 
 .. list-table::
    :header-rows: 1
@@ -89,8 +89,11 @@ none, the test or run that covers it, and its status at commit 66f431c.
        are not contiguous; rejection and vpp checks are written with the pulse
        bench.
      - tests/test_measure.py and tests/test_benches.py (gapped sweep, swing just
-       past 90 %, missing and garbled points).
-     - Met for tune. The pulse checks are not written yet.
+       past 90 %, missing and garbled points); tests/test_spectrum.py (dead
+       ring, staircase, carrier 0.49 % and 0.51 % off, one period short).
+     - Met for tune. The pulse measurement (mastro/spectrum.py) gives a dead
+       ring and a staircase -100 dB with its reasons, and takes vpp as twice
+       the smaller excursion. The pulse bench that calls it is not built.
    * - R7
      - The msb_half_width patch cannot halve a unit at the kit's least width, and
        in the ideal model the real fault takes rejection only from about 22 dB to
@@ -99,7 +102,11 @@ none, the test or run that covers it, and its status at commit 66f431c.
      - The patch disconnects 64 of the 128 bit-7 units and ties them off; the
        envelope study predicts the faulted rejection from the committed table.
      - Envelope study and the fault's entry, when the banks exist.
-     - Not built. The banks do not exist yet.
+     - Predicted a miss (envelope study, section 7, commit cce9ac4). Only the
+       peak sample of the committed table sets bit 7, so the fault lowers the
+       peak alone and the faulted rejection is 20.2 to 22.5 dB by the
+       stand-in curves, and 18.10 dB for a linear DCA. tests/test_codes.py
+       holds the prediction. The banks and the entry do not exist yet.
    * - R8
      - One stage's tail cut lowers the frequency at every VCTRL, so f_low still
        passes and only f_high at ss_hot fails.
@@ -119,7 +126,10 @@ none, the test or run that covers it, and its status at commit 66f431c.
      - medium
      - meets reads both limits from signoff/uwb_synth.limits.toml.
      - Tests of meets, with the pulse bench.
-     - Not built.
+     - Met in mastro/spectrum.py: meets reads both limits from the limits
+       file and refuses a missing, non-numeric or NaN input
+       (tests/test_spectrum.py, just past each limit in every combination).
+       The pulse bench that prints it is not built.
 
 2  Status of the carrier path
 =============================
@@ -270,7 +280,11 @@ status on the carrier schematic of commit 844b941.
      - The prediction is made from the measured transfer curve with the
        committed table; within 0.5 dB of 18 dB the fault is listed as a miss.
      - Envelope study and the fault's entry.
-     - Not built. The banks and the code table do not exist yet.
+     - Predicted a miss, well away from the limit: under the stand-in curves
+       the fault raises the rejection or leaves it above 20 dB, because the
+       compressive curve keeps the inner samples' codes below 128 (envelope
+       study, section 7). The prediction from the measured curve waits for
+       the banks.
    * - R13
      - The leakage row at 85 C would be read only at ss.
      - none
