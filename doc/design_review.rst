@@ -13,7 +13,8 @@ The findings below come from the design review of the plan, held before any
 design work on the requirements and the plan alone. Each is a concrete failing
 case worked through the plan without simulation. The following table keeps
 each finding with its failing case, its severity, the fix or the reason for
-none, the test or run that covers it, and its status at commit 66f431c or at the later commit that it names.
+none, the test or run that covers it, and its status at commit 66f431c or at
+the later commit that it names.
 
 .. list-table::
    :header-rows: 1
