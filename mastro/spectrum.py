@@ -9,6 +9,9 @@ from pathlib import Path
 import numpy as np
 from scipy import signal
 
+from mastro.measure import MeasureError
+from mastro.measure import _waveform as _measure_waveform
+
 TP           = 2e-9         # pulse duration of the IEEE 802.15.4 mask
 BAND         = (3.1e9, 10.6e9)
 SPAN         = 100e-9       # zero-padded record
@@ -25,26 +28,17 @@ class SpectrumError(ValueError):
 
 
 def _waveform(t, v):
-    if t is None or v is None:
-        raise SpectrumError("waveform missing")
     try:
-        t = np.asarray(t, dtype=float)
-        v = np.asarray(v, dtype=float)
-    except (TypeError, ValueError):
-        raise SpectrumError("waveform holds a non-number") from None
-    if t.ndim != 1 or v.shape != t.shape:
-        raise SpectrumError(f"time and value must be 1-D of one length, got {t.shape} and {v.shape}")
-    if t.size < 2:
-        raise SpectrumError(f"{t.size} samples, at least 2 needed")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise SpectrumError("waveform holds NaN or inf")
-    if np.any(np.diff(t) <= 0):
-        raise SpectrumError("time not strictly increasing")
-    return t, v
+        return _measure_waveform(t, v)
+    except MeasureError as error:
+        raise SpectrumError(str(error)) from None
 
 
-def read_waveform(path):
-    """Two columns (time, value) as written by ngspice's wrdata."""
+def read_pairs(path, header=None):
+    """Rows of two numbers, as ngspice's wrdata writes them.
+
+    With HEADER the first line must hold exactly those names; without it a
+    first line of names starting with 'time' is passed over."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -53,13 +47,19 @@ def read_waveform(path):
     except (OSError, UnicodeDecodeError) as error:
         raise SpectrumError(f"{path}: cannot read ({error})") from None
 
+    lines = list(enumerate(text.splitlines(), 1))
+    if header is not None:
+        found = lines[0][1].strip() if lines else "nothing"
+        if not lines or tuple(lines[0][1].split()) != tuple(header):
+            raise SpectrumError(f"{path}: header {' '.join(header)!r} expected, got {found!r}")
+        lines = lines[1:]
+
     rows = []
-    for number, line in enumerate(text.splitlines(), 1):
+    for number, line in lines:
         fields = line.split()
         if not fields or fields[0].startswith(("#", "*")):
             continue
-        # names written by wr_vecnames
-        if not rows and fields[0] == "time":
+        if header is None and not rows and fields[0] == "time":
             continue
         if len(fields) != 2:
             raise SpectrumError(f"{path}: line {number} has {len(fields)} columns, 2 expected")
@@ -67,11 +67,16 @@ def read_waveform(path):
             rows.append((float(fields[0]), float(fields[1])))
         except ValueError:
             raise SpectrumError(f"{path}: line {number} holds a non-number") from None
-    if not rows:
+    return np.array(rows).reshape(-1, 2)
+
+
+def read_waveform(path):
+    """Time and value columns, as written by ngspice's wrdata."""
+    rows = read_pairs(path)
+    if not rows.size:
         raise SpectrumError(f"{path}: no samples")
-    data = np.array(rows)
     try:
-        return _waveform(data[:, 0], data[:, 1])
+        return _waveform(rows[:, 0], rows[:, 1])
     except SpectrumError as error:
         raise SpectrumError(f"{path}: {error}") from None
 

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from mastro.envelope import SampleHold                  # noqa: E402
+from mastro import spectrum                              # noqa: E402
 from mastro.spectrum import periodogram, rejections     # noqa: E402
 
 DECK     = Path(__file__).with_name("fft.sp")
@@ -94,32 +95,14 @@ def run_deck(folder):
 
 def read_spectrum(path):
     """(f, |X|^2) from the wrdata file of fft.sp."""
-    path = Path(path)
     try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise FftError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise FftError(f"{path}: cannot read ({error})") from None
-
-    lines = text.splitlines()
-    if not lines or tuple(lines[0].split()) != HEADER:
-        found = lines[0].strip() if lines else "nothing"
-        raise FftError(f"{path}: header {' '.join(HEADER)!r} expected, got {found!r}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != 2:
-            raise FftError(f"{path}: line {number} has {len(fields)} columns, 2 expected")
-        try:
-            rows.append((float(fields[0]), float(fields[1])))
-        except ValueError:
-            raise FftError(f"{path}: line {number} holds a non-number") from None
+        rows = spectrum.read_pairs(path, HEADER)
+    except spectrum.SpectrumError as error:
+        raise FftError(str(error)) from None
     if len(rows) < 3:
         raise FftError(f"{path}: {len(rows)} frequency points, at least 3 expected")
 
-    f, magnitude = np.array(rows).T
+    f, magnitude = rows.T
     if not (np.all(np.isfinite(f)) and np.all(np.isfinite(magnitude))):
         raise FftError(f"{path}: spectrum holds NaN or inf")
     if np.any(np.diff(f) <= 0):
