@@ -21,6 +21,9 @@ sys.path.insert(0, str(ROOT))
 
 from mastro.measure import MeasureError, crossings, duty_cycle, read_table  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "study"))
+from tables import print_head, print_row  # noqa: E402
+
 NETLIST   = ROOT / "build" / "netlist" / "carrier.spice"
 BENCHES   = ROOT / "benches"
 BUILD     = ROOT / "build" / "study" / "carrier"
@@ -184,22 +187,6 @@ def parallel(jobs):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = [pool.submit(*job) for job in jobs]
         return [future.result() for future in futures]
-
-
-# ----------------------------------------------------------------------------
-# Tables
-# ----------------------------------------------------------------------------
-
-def print_head(head, widths):
-    rule = " ".join("=" * w for w in widths)
-    print(rule)
-    print(" ".join(h.ljust(w) for h, w in zip(head, widths)))
-    print(rule)
-    return rule
-
-
-def print_row(cells, widths):
-    print(" ".join(c.ljust(w) for c, w in zip(cells, widths)))
 
 
 # ----------------------------------------------------------------------------

@@ -19,6 +19,9 @@ sys.path.insert(0, str(ROOT))
 
 from mastro.measure import MeasureError, read_table  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "study"))
+from tables import print_head, print_row  # noqa: E402
+
 BUILD     = ROOT / "build" / "study" / "envelope" / "dca"
 SPICEINIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 WORKERS   = 6
@@ -232,18 +235,6 @@ def transient_vpp(folder, stop_ns):
 # ----------------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------------
-
-def print_head(head, widths):
-    rule = " ".join("=" * w for w in widths)
-    print(rule)
-    print(" ".join(h.ljust(w) for h, w in zip(head, widths)))
-    print(rule)
-    return rule
-
-
-def print_row(cells, widths):
-    print(" ".join(c.ljust(w) for c, w in zip(cells, widths)))
-
 
 def print_corner(corner, points):
     vdd = CORNERS[corner][1]
