@@ -16,14 +16,19 @@ class MeasureError(Exception):
 # ngspice tables
 # ----------------------------------------------------------------------------
 
-def read_table(path, columns=()):
+def read_text(path, error=MeasureError):
     path = Path(path)
     try:
-        text = path.read_text()
+        return path.read_text()
     except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
+        raise error(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as problem:
+        raise error(f"{path}: cannot read ({problem})") from None
+
+
+def read_table(path, columns=()):
+    path = Path(path)
+    text = read_text(path)
 
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
     lines = [(number, fields) for number, fields in lines if fields]

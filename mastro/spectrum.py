@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy import signal
 
-from mastro.measure import MeasureError
+from mastro.measure import MeasureError, read_text
 from mastro.measure import _waveform as _measure_waveform
 
 TP           = 2e-9         # pulse duration of the IEEE 802.15.4 mask
@@ -40,12 +40,7 @@ def read_pairs(path, header=None):
     With HEADER the first line must hold exactly those names; without it a
     first line of names starting with 'time' is passed over."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise SpectrumError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise SpectrumError(f"{path}: cannot read ({error})") from None
+    text = read_text(path, SpectrumError)
 
     lines = list(enumerate(text.splitlines(), 1))
     if header is not None:
@@ -241,10 +236,8 @@ def limits(path=LIMITS, rows=MEETS_ROWS):
     """Lower limits of ROWS from the specification's limits file."""
     path = Path(path)
     try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SpectrumError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        table = tomllib.loads(read_text(path, SpectrumError))
+    except tomllib.TOMLDecodeError as error:
         raise SpectrumError(f"{path}: cannot read ({error})") from None
 
     specs = table.get("spec", [])
