@@ -60,8 +60,8 @@ section 4.
 Against the rows, k5 holds 4.42 dB over the 18 dB of rejection_k5 and 13.40 dB
 over the 10 dB of mask10, and k7 holds 5.98 dB over the 20 dB of
 rejection_k7. Every figure in this study was run at commit cce9ac4 by the
-command named with its table, unless a section names another commit. All
-but section 6 are figures of the ideal model.
+command named with its table, unless a section names another commit. Every
+rejection is that of the ideal pulse with the levels that its table names.
 
 2  Measurement
 ==============
