@@ -10,9 +10,9 @@ SOURCES := $(shell find mastro schematic -name '*.py' -o -name '*.spice' -o -nam
 EXTRACTED := build/extracted/carrier.spice
 MERGED    := build/extracted/carrier.merged.spice
 
-.PHONY: all layouts netlists pex codes test rules signoff check clean
+.PHONY: all layouts netlists gallery pex codes test rules signoff check clean
 
-all: netlists
+all: netlists gallery
 
 # ----------------------------------------------------------------------------
 # Build
@@ -29,6 +29,13 @@ netlists: build/stamp
 	$(MAKE) --no-print-directory $(CELLS:%=build/netlist/%.spice)
 
 -include build/netlist/merge.mk
+
+# every primitive by both routes, one cell and netlist each
+gallery: build/gallery.stamp
+
+build/gallery.stamp: $(SOURCES)
+	$(PYTHON) -m mastro.gallery --out build
+	touch $@
 
 build/netlist/%.spice:
 	cat $^ > $@
@@ -54,7 +61,8 @@ rules: netlists
 	$(MAKE) --no-print-directory pex
 	$(PYTHON) -m mastro.rules.matching $(MERGED)
 
-signoff: pex
+signoff: pex gallery
+	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/uwb_synth.toml
 
 check: test rules signoff

@@ -51,8 +51,11 @@ RULES = {
     "cont_size":          160,
     "cont_space":         180,
     "cont_activ_enc":      70,
+    "cont_gate_space":    110,
+    "cont_gate_space_narrow": 140,   # beside a finger narrower than a contact row
     "gate_ext":           180,
     "poly_activ_space":    70,
+    "m1_cont_end":         50,
     "m1_width":           160,
     "m1_space":           180,
     "m1_area":          90000,   # nm2
@@ -69,6 +72,10 @@ RULES = {
     "nwell_space_nactiv": 310,
     "nwell_enc_ntap":     240,
     "psd_enc":            180,
+    "psd_enc_poly":       120,   # beyond a gate's end
+    "psd_enc_ptap":        30,
+    "via_space":          220,
+    "least_width":        150,   # sg13_lv_nmos and sg13_lv_pmos
 }
 
 

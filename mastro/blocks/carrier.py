@@ -10,6 +10,7 @@ from mastro import kit
 from mastro.blocks.pair import QUIET, Part, pair_block
 from mastro.cell import Cell, Instance, Intent, Pin
 from mastro.netlist import read_leaf
+from mastro.primitives.delay_cell import STAGE_ORDER
 from mastro.primitives.via_stack import via_stack
 from mastro.route import Terminal, draw, plan
 
@@ -59,11 +60,6 @@ UPPER = (("XBIAS", False), ("XBIB", True), ("XBI", True), ("XDBL", False), ("XBQ
          ("XBQB", False))
 CENTRE = ("XRING", "XRING", "XDBL")   # the doubler is centred over the ring
 
-# ring stage devices from the middle of the ring outwards: clamps, inverters
-# and latch next to the nodes they drive, then the starving devices
-STAGE_ORDER = ("XM17", "XM18", "XM2", "XM1", "XM6", "XM5", "XM8", "XM7", "XM4", "XM3",
-               "XM20", "XM22", "XM19", "XM21", "XM23", "XM25", "XM24", "XM26",
-               "XM13", "XM15", "XM14", "XM16", "XM9", "XM11", "XM10", "XM12")
 PIN_SIDES = {"VCTRL": "left", "EN": "left", "LP": "left", "LN": "right"}
 SUPPLIES  = ("VDD", "VSS")
 

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from mastro import kit
 from mastro.cell import Cell, Pin
-from mastro.primitives.mos import mos
+from mastro.primitives.mos import CONTACT_ROW, mos
 from mastro.primitives.taps import RING_WIDTH, guard_ring, tap_strip
 from mastro.primitives.via_stack import via_stack
 from mastro.route import COLUMN, PAD, RouteError, Terminal, draw, plan
@@ -87,7 +87,8 @@ def flatten(part, supplies):
 
 
 def _finger(device):
-    return int(round(device["w"] * 1000 / device["ng"]))
+    """Drawn height of a device's fingers; a narrow finger sits on full contact pads."""
+    return max(CONTACT_ROW, int(round(device["w"] * 1000 / device["ng"])))
 
 
 def _terminals(drawn, x, device):
@@ -108,7 +109,7 @@ def _cyclic(below_of):
     return any(net not in state and visit(net) for net in list(below_of))
 
 
-def place_part(layout, part, supplies, below_of, depth):
+def place_part(layout, part, supplies, below_of, depth, route="pcell"):
     """Place a part's n-devices and p-devices from x = 0, each in schematic order.
 
     A p-terminal that shares a column with an n-terminal of another net puts
@@ -125,7 +126,7 @@ def place_part(layout, part, supplies, below_of, depth):
         for device in (d for d in devices if d["model"] == model):
             rail = RAIL + depth[model] - _finger(device)
             drawn = mos(layout, model, device["w"], device["l"], device["ng"],
-                        rail=rail if device["rail"] else None)
+                        rail=rail if device["rail"] else None, route=route)
             while model == P_MODEL:
                 orders = {net: set(lower) for net, lower in below_of.items()}
                 for net, tx, _ in _terminals(drawn, x, device):
@@ -160,7 +161,7 @@ def _supply_column(stubs, near):
 # ----------------------------------------------------------------------------
 
 def pair_block(layout, name, ports, parts, intent, supplies=("VDD", "VSS"), sides=None,
-               match=(), mirror=None, pin_mirror=None):
+               match=(), mirror=None, pin_mirror=None, route="pcell"):
     """Draw PARTS as an n-row and a mirrored p-row facing one channel.
 
     The n-sources on VSS go down to the guard ring's lower side and the
@@ -169,7 +170,8 @@ def pair_block(layout, name, ports, parts, intent, supplies=("VDD", "VSS"), side
     Metal4 pins at the block's top edge, as do the supplies. MIRROR pairs the
     nets of parts drawn as mirror images, whose tracks and pins are then
     mirrored about the middle of the parts. PIN_MIRROR pairs the pins
-    otherwise, where the level above mirrors other nets.
+    otherwise, where the level above mirrors other nets. ROUTE draws the
+    devices and the guard ring by the kit's PCells or by the library.
     """
     cell = layout.create_cell(name)
     vdd, vss = supplies
@@ -181,7 +183,7 @@ def pair_block(layout, name, ports, parts, intent, supplies=("VDD", "VSS"), side
             depth[device["model"]] = max(depth[device["model"]], _finger(device))
     slabs, x, below_of = [], 0, {}
     for part in parts:
-        nrow, prow, width = place_part(layout, part, supplies, below_of, depth)
+        nrow, prow, width = place_part(layout, part, supplies, below_of, depth, route)
         slabs.append((part, nrow, prow, x, width))
         x += width + PART_GAP
 
@@ -245,7 +247,7 @@ def pair_block(layout, name, ports, parts, intent, supplies=("VDD", "VSS"), side
     box = cell.bbox()
     inner = db.Box(kit.snap(box.left - RING_GAP), -RING_GAP,
                    kit.snap(box.right + RING_GAP), kit.snap(box.top + RING_GAP))
-    outer = guard_ring(layout, cell, inner)
+    outer = guard_ring(layout, cell, inner, route=route)
 
     # tracks, signal pins and supply pins at the top edge
     signals = [p for p in ports if p not in supplies]

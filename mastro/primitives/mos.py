@@ -7,9 +7,13 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from mastro import kit
-from mastro.primitives.via_stack import via_stack
+from mastro.cell import Cell, Device, Intent, Pin
+from mastro.primitives.taps import guard_ring, ring_pin
+from mastro.primitives.via_stack import METALS, via_stack
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+ROUTES = ("pcell", "own")
+CONTACT_ROW = 300   # contact and its active enclosure on both sides
 
 # nm from the active's right edge and top edge
 GATE_X   = 370      # gate contact centre
@@ -35,21 +39,103 @@ class Mos:
     right: int              # rightmost drawn edge that the next device must clear
 
 
-def _check(model, w, l, ng):
+def check(model, w, l, ng, route="pcell"):
+    """Refuse a device that a route cannot draw; returns the finger width in nm."""
+    if route not in ROUTES:
+        raise DeviceError(f"unknown route {route!r}, not one of {', '.join(ROUTES)}")
     if model not in MODELS:
         raise DeviceError(f"unknown device model {model!r}")
-    if ng < 1 or int(ng) != ng:
+    if isinstance(ng, bool) or ng < 1 or int(ng) != ng:
         raise DeviceError(f"finger count must be a positive integer, not {ng}")
-    finger = round(w * 1000 / ng, 6)
-    if finger < 300 or abs(finger - round(finger / 10) * 10) > 1e-6:
-        raise DeviceError(
-            f"finger width {finger:g} nm must be 300 nm or more and a multiple of 10 nm")
+    total = w * 1000
+    finger = round(total / ng, 6)
+    if abs(total - kit.snap(total)) > 1e-6 or abs(finger - kit.snap(finger)) > 1e-6:
+        raise DeviceError(f"width {w:g} um in {ng} fingers is off the {kit.GRID} nm grid")
+    least = kit.RULES["least_width"]
+    if finger < least:
+        raise DeviceError(f"finger width {finger:g} nm is below the kit's least width of {least} nm")
+    # The PCell centres a narrow finger on its contact row by halving the
+    # difference, and off 10 nm that lands off the grid with no contacts.
+    if route == "pcell" and finger % 10:
+        raise DeviceError(f"finger width {finger:g} nm must be a multiple of 10 nm on the pcell route")
     if l < 0.13 - 1e-9 or abs(l * 1000 - kit.snap(l * 1000)) > 1e-6:
         raise DeviceError(f"length {l} um must be 0.13 um or more on the 5 nm grid")
     return int(round(finger))
 
 
-def mos(layout, model, w, l, ng, rail=None):
+# ----------------------------------------------------------------------------
+# Fingers
+# ----------------------------------------------------------------------------
+
+def fingers(layout, model, w, l, ng, route="pcell"):
+    """Device cell of NG fingers in one diffusion, by the kit's PCell or the library's drawing.
+
+    Both routes give the same shapes: source and drain strips with a contact
+    column each, and the gates between them, not joined.
+    """
+    finger = check(model, w, l, ng, route)
+    if route == "pcell":
+        cell = layout.create_cell(model.split("_")[-1], "SG13_dev", {
+            "model": model, "w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng), "m": "1"})
+        if cell is None:
+            raise DeviceError(f"SG13_dev did not draw {model}")
+        return cell
+    length = int(round(l * 1000))
+    name = f"{model}_fingers_f{finger}_l{length}_n{ng}"
+    return layout.cell(name) or _draw_fingers(layout, name, model, finger, length, ng)
+
+
+def _draw_fingers(layout, name, model, finger, length, count):
+    rules = kit.RULES
+    cell = layout.create_cell(name)
+    enclosure, size, space = rules["cont_activ_enc"], rules["cont_size"], rules["cont_space"]
+
+    # A finger narrower than a contact row gets a full-width pad at each strip
+    # and its channel in the middle, and the gate keeps the wider space.
+    narrow = finger < CONTACT_ROW
+    gap = (rules["cont_gate_space_narrow"] if narrow else rules["cont_gate_space"]) - enclosure
+    offset = (CONTACT_ROW - finger) // 2 // kit.GRID * kit.GRID if narrow else 0
+    pitch = CONTACT_ROW + 2 * gap + length
+    right = count * pitch + CONTACT_ROW
+
+    # contact column of one strip
+    if narrow:
+        rows = [enclosure]
+    else:
+        number = max(1, (finger - 2 * enclosure + space) // (size + space))
+        reach = finger - 2 * enclosure - size
+        if number == 1:
+            rows = [enclosure + reach // 2 // kit.GRID * kit.GRID]
+        else:
+            step = reach // (number - 1) // kit.GRID * kit.GRID
+            rows = [enclosure + k * step for k in range(number)]
+    metal_bottom = min(rows[0] - rules["m1_cont_end"], offset)
+    metal_top = max(rows[-1] + size + rules["m1_cont_end"], offset + finger)
+
+    activ, poly, cont, metal1 = (kit.layer(layout, n) for n in ("Activ", "GatPoly", "Cont", "Metal1"))
+    cell.shapes(activ).insert(db.Box(0, offset, right, offset + finger))
+    for strip in range(count + 1):
+        x = strip * pitch
+        cell.shapes(activ).insert(db.Box(x, 0, x + CONTACT_ROW, CONTACT_ROW))
+        for y in rows:
+            cell.shapes(cont).insert(db.Box(x + enclosure, y, x + enclosure + size, y + size))
+        cell.shapes(metal1).insert(db.Box(x + enclosure, metal_bottom, x + enclosure + size, metal_top))
+    extension = rules["gate_ext"]
+    for gate in range(count):
+        x = gate * pitch + CONTACT_ROW + gap
+        cell.shapes(poly).insert(db.Box(x, offset - extension, x + length, offset + finger + extension))
+
+    if model == "sg13_lv_pmos":
+        implant = rules["psd_enc_poly"] + extension
+        cell.shapes(kit.layer(layout, "pSD")).insert(
+            db.Box(-rules["psd_enc"], offset - implant, right + rules["psd_enc"], offset + finger + implant))
+        well = rules["nwell_enc_pactiv"]
+        cell.shapes(kit.layer(layout, "NWell")).insert(
+            db.Box(-well, -well, right + well, max(finger, CONTACT_ROW) + well))
+    return cell
+
+
+def mos(layout, model, w, l, ng, rail=None, route="pcell"):
     """Draw a device with its gate, drain and source each brought to one terminal.
 
     The fingers' gates are joined by a poly strap with a contact beyond the
@@ -57,26 +143,25 @@ def mos(layout, model, w, l, ng, rail=None):
     Metal1 strap above it, so the router sees three terminals a device. With
     RAIL (nm), the sources go down instead to a Metal1 strap that far below
     the active, where a row lays its supply, and the device has no source
-    terminal.
+    terminal. ROUTE draws the fingers by the kit's PCell or by the library.
     """
-    finger = _check(model, w, l, ng)
+    finger = check(model, w, l, ng, route)
     name = f"{model}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
     if rail is not None:
         name += f"_r{rail}"
+    if route == "own":
+        name += "_own"
     existing = layout.cell(name)
     if existing is not None:
         return _describe(layout, existing, model, rail)
 
     cell = layout.create_cell(name)
-    pcell = layout.create_cell(model.split("_")[-1], "SG13_dev", {
-        "model": model, "w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng), "m": "1"})
-    if pcell is None:
-        raise DeviceError(f"SG13_dev did not draw {model}")
+    pcell = fingers(layout, model, w, l, ng, route)
     cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
 
     active = db.Region(pcell.begin_shapes_rec(kit.layer(layout, "Activ"))).bbox()
-    if active.height() != finger:
-        raise DeviceError(f"{name}: PCell drew fingers {active.height()} nm wide")
+    if active.height() != max(finger, CONTACT_ROW):
+        raise DeviceError(f"{name}: the {route} route drew fingers {active.height()} nm wide")
     gates = db.Region(pcell.begin_shapes_rec(kit.layer(layout, "GatPoly"))).merged()
     metal1 = kit.layer(layout, "Metal1")
     metal2 = kit.layer(layout, "Metal2")
@@ -139,3 +224,55 @@ def _describe(layout, cell, model, rail=None):
         terminals["s"] = db.Point(strips[0][0], active.top + SOURCE_Y)
     return Mos(cell=cell, model=model, active=active, strips=strips, terminals=terminals,
                right=gate.x + GATE_PAD // 2)
+
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+
+RING_GAP = 600      # device's drawn edge to the guard ring
+PIN      = 200      # pin box side
+LANDING  = 620      # Metal2 beyond a terminal, for the least area
+
+
+def pin_at(name, layer, point):
+    half = PIN // 2
+    return Pin(name, layer, db.Box(point.x - half, point.y - half, point.x + half, point.y + half))
+
+
+def mos_cell(layout, name, model, w, l, ng, route="pcell", top="Metal2", current=0.0):
+    """One device in a guard ring of its bulk, ptap around an NMOS and ntap around a PMOS.
+
+    The gate is a pin on Metal2 and the bulk on the ring's Metal1. Drain and
+    source are pins on TOP, reached through via stacks sized for CURRENT (A).
+    """
+    check(model, w, l, ng, route)
+    if top not in METALS[1:]:
+        raise DeviceError(f"no drain and source pins on {top!r}")
+    if layout.cell(name) is not None:
+        raise DeviceError(f"a cell named {name} exists already")
+    drawn = mos(layout, model, w, l, ng, route=route)
+    cell = layout.create_cell(name)
+    cell.insert(db.CellInstArray(drawn.cell.cell_index(), db.Trans()))
+
+    # Metal2 landings of the least area at the gate and source, away from the drain strap
+    metal2 = kit.layer(layout, "Metal2")
+    gate, source = drawn.terminals["g"], drawn.terminals["s"]
+    cell.shapes(metal2).insert(db.Box(gate.x - PIN // 2, gate.y - PIN // 2, gate.x + LANDING, gate.y + PIN // 2))
+    cell.shapes(metal2).insert(db.Box(source.x - LANDING, source.y - PIN // 2, source.x + PIN // 2, source.y + PIN // 2))
+
+    kind = "ntap" if model == "sg13_lv_pmos" else "ptap"
+    inner = cell.bbox().enlarged(RING_GAP, RING_GAP)
+    inner = db.Box(*(kit.snap(v) for v in (inner.left, inner.bottom, inner.right, inner.top)))
+    outer = guard_ring(layout, cell, inner, kind=kind, route=route)
+
+    pins = [pin_at("G", "Metal2", gate)]
+    for net, side in (("D", "d"), ("S", "s")):
+        point = drawn.terminals[side]
+        if top != "Metal2":
+            via_stack(layout, cell, point, "Metal2", top, current=current, route=route)
+        pins.append(pin_at(net, top, point))
+    pins.append(ring_pin("B", outer, kind))
+    intent = Intent(ports=["D", "G", "S", "B"], devices=[
+        Device(name="XM1", model=model, d="D", g="G", s="S", b="B", w=w, l=l, ng=ng)])
+    return Cell(name=name, kcell=cell, pins=pins, intent=intent)

@@ -10,15 +10,16 @@ an 8-bit H-bridge amplifier, whose code steps a sample-and-hold Gaussian envelop
 ## 1  Use
 
 Two commands are needed. The first builds every layout (build/gds/) and netlist
-(build/netlist/) from source; the second runs the tests and the sign-off.
+(build/netlist/) from source, the synthesizer's cells and the primitive
+gallery; the second runs the tests and the sign-off.
 
     make
     make check
 
 `make check` runs pytest, the project's own layout rules (the substrate guard
 ring around the ring oscillator, and the load matching of the ring nodes and
-the phase-buffer outputs on the extracted carrier), and
-`signoff run signoff/uwb_synth.toml`. `.ci/run` installs a Python 3.11 virtual
+the phase-buffer outputs on the extracted carrier),
+`signoff run signoff/primitives.toml` and `signoff run signoff/uwb_synth.toml`. `.ci/run` installs a Python 3.11 virtual
 environment with klayout, numpy, scipy, jinja2 and pytest, and calls `make check`.
 
 ## 2  Tools
@@ -40,7 +41,9 @@ everything that failed is listed in signoff/pending, which CI prints.
 
 | path            | content                                                  |
 |-----------------|----------------------------------------------------------|
-| mastro/         | cell model, netlister, router, primitives                |
+| mastro/         | cell model, netlister, router                            |
+| mastro/primitives/ | devices, via stacks, guard rings, unit gate, matched pair, delay cell |
+| mastro/gallery.py | every primitive by both drawing routes, for sign-off  |
 | mastro/blocks/  | generators of the synthesizer's cells                    |
 | mastro/rules/   | the project's own layout rules                           |
 | mastro/measure.py | waveform figures used by the bench post scripts        |
@@ -85,3 +88,13 @@ listed in the following table.
 
 The CML cells of the first carrier path, which missed its budget, are kept
 under study/ring/schematic/ as the record of that study.
+
+## 5  Primitives
+
+Every device is drawn by one of two routes, chosen by one argument: the kit's
+SG13_dev PCells (`route="pcell"`) or the library's own klayout.db drawing
+(`route="own"`), which draws the same diffusion, gates and implants. The
+gallery (`make gallery`) holds every primitive by both routes, and
+signoff/primitives.toml signs it off with the kit's DRC deck, LVS and a bench
+that compares the two routes' currents at the three corners. The generators,
+their parameters and what each route cannot draw are in doc/primitives.rst.
