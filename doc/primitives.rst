@@ -170,11 +170,11 @@ rows are its own because no limits file is locked for it.
 5  Results
 ==========
 
-At commit COMMIT, ``signoff run signoff/primitives.toml`` passed DRC and LVS
+At commit 44d4206, ``signoff run signoff/primitives.toml`` passed DRC and LVS
 on all 17 cells. Every row of the routes bench read 0 % at all three corners
 (the delay cell 1e-11 %), because the two routes draw the same diffusion and
 gates and Magic extracts the same devices from them. The row of the stack
-primitive is open (section 6). The fault entry ``pair_drain_crossed``, which
+primitive is open (section 7). The fault entry ``pair_drain_crossed``, which
 draws the drains of the first two units of a pair onto the other device's
 strap, is caught by LVS.
 
@@ -201,8 +201,23 @@ architecture section 2.4, which came from a schematic of the same sizes.
 The unit is 9.3 um2, so the 510 units of both 8-bit banks take about
 4,800 um2 before their bit lines and dummies.
 
-6  Open items
-=============
+The narrow finger that only the own route draws (0.155 um) carried 0.998
+times the current of the 0.15 um device at tt, 0.990 at ss_hot and 1.006 at
+ff_cold, not the 1.033 of the widths' ratio. A schematic run of the two
+devices at tt with the kit's models (ngspice, both at 1.2 V on gate and drain)
+gave the same 0.998, and a 0.3 um device 1.42 times the 0.15 um one, so this
+is the model's narrow-width behaviour and not the drawing.
+
+6  Cost
+=======
+
+In the CI run of commit 44d4206 (``.ci/run`` on a clean clone, 8 cores, 249 s
+in all) the gallery's sign-off took 9 s of DRC, 2 s of LVS, 2 s of
+extraction, 3 s for the routes bench (an operating point at each corner, no
+simulated time) and 4 s for the fault entry. It was not timed on 2 cores.
+
+7  Open items
+==============
 
 - The stack primitive (head, PMOS, NMOS and tail in one diffusion column) is
   not drawn, so the routes bench has no stack cell, and its row stands in

@@ -129,8 +129,10 @@ def test_pcell_route_refuses_an_odd_5_nm_finger(layout):
 @pytest.mark.parametrize("current, bottom, columns", [
     (0.0, "Metal2", 1), (0.4e-3, "Metal2", 1), (0.4001e-3, "Metal2", 2), (2e-3, "Metal2", 5),
     (0.36e-3, "Metal1", 1), (0.3601e-3, "Metal1", 2), (0.7e-3, "Metal1", 2), (0.7001e-3, "Metal1", 3),
+    (5.2e-3, "Metal1", 13), (5.2001e-3, "Metal1", 14),
 ])
 def test_via_columns_carry_the_current(current, bottom, columns):
+    # from Metal1 the pads set the count below 12 columns and the vias above
     assert via_count(current, 1, bottom) == columns
 
 

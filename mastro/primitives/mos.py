@@ -55,7 +55,8 @@ def check(model, w, l, ng, route="pcell"):
     if finger < least:
         raise DeviceError(f"finger width {finger:g} nm is below the kit's least width of {least} nm")
     # The PCell centres a narrow finger on its contact row by halving the
-    # difference, and off 10 nm that lands off the grid with no contacts.
+    # difference, and off 10 nm that lands off the grid with no contacts. The
+    # route keeps the rule for every finger.
     if route == "pcell" and finger % 10:
         raise DeviceError(f"finger width {finger:g} nm must be a multiple of 10 nm on the pcell route")
     if l < 0.13 - 1e-9 or abs(l * 1000 - kit.snap(l * 1000)) > 1e-6:
