@@ -6,7 +6,7 @@ import klayout.db as db
 
 from mastro import kit
 from mastro.cell import Cell, Device, Intent, Pin
-from mastro.primitives.mos import CONTACT_ROW, DeviceError, check, fingers as finger_row
+from mastro.primitives.mos import DeviceError, check, fingers as finger_row
 from mastro.primitives.taps import guard_ring, ring_pin
 from mastro.primitives.via_stack import via_stack
 
