@@ -2,23 +2,60 @@
 # Makefile                          layouts, netlists, tests and sign-off
 # ============================================================================
 
-PYTHON  ?= python3
+PYTHON3 ?= python3.11
 SIGNOFF ?= signoff
+VENV    ?= $(CURDIR)/.venv
+PYTHON  := $(VENV)/bin/python
+READY   := $(VENV)/ready
 CELLS   := uwb_synth carrier carrier_bias quad_ring phase_buffer doubler chain leg
 SOURCES := $(shell find mastro schematic -name '*.py' -o -name '*.spice' -o -name '*.j2')
 
 EXTRACTED := build/extracted/carrier.spice
 MERGED    := build/extracted/carrier.merged.spice
 
-.PHONY: all layouts netlists gallery pex codes test rules signoff check clean
+.PHONY: all layouts netlists gallery pex codes test rules signoff check clean distclean
 
 all: netlists gallery
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+# Every recipe and every command that signoff starts (bench post scripts,
+# fault builds in a copy of the project) finds the environment's python first.
+export VENV
+export PATH := $(VENV)/bin:$(PATH)
+export PDK  := ihp-sg13g2
+
+ENV_OK := $(shell $(PYTHON) mastro/environment.py pyproject.toml >/dev/null 2>&1 && echo yes)
+
+ifeq ($(origin VENV),environment)
+# A calling make owns the environment, so a copy of the project never
+# reinstalls it.
+$(READY):
+	@echo "make: no usable Python environment in $(VENV)" >&2
+	@exit 1
+else
+ifneq ($(ENV_OK),yes)
+.PHONY: $(READY)
+endif
+$(READY): pyproject.toml
+	@echo "make: installing the Python environment in $(VENV)"
+	@rm -rf $(VENV)
+	@{ $(PYTHON3) -m venv $(VENV) && \
+	   $(PYTHON) -m pip install --quiet --no-input -e ".[test]" && \
+	   $(PYTHON) mastro/environment.py pyproject.toml; } || \
+	 { rm -rf $(VENV); \
+	   echo "make: the Python environment could not be installed with $(PYTHON3); $(VENV) was removed" >&2; \
+	   exit 1; }
+	@touch $@
+endif
 
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
 
-build/stamp: $(SOURCES)
+build/stamp: $(SOURCES) $(READY)
 	$(PYTHON) -m mastro.build --out build
 	touch $@
 
@@ -33,7 +70,7 @@ netlists: build/stamp
 # every primitive by both routes, one cell and netlist each
 gallery: build/gallery.stamp
 
-build/gallery.stamp: $(SOURCES)
+build/gallery.stamp: $(SOURCES) $(READY)
 	$(PYTHON) -m mastro.gallery --out build
 	touch $@
 
@@ -46,14 +83,14 @@ pex: netlists
 	$(PYTHON) -m mastro.pex $(EXTRACTED) $(MERGED)
 
 # envelope codes, regenerated only by hand
-codes:
+codes: $(READY)
 	$(PYTHON) benches/codes.py
 
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 
-test:
+test: $(READY)
 	$(PYTHON) -m pytest -q
 
 rules: netlists
@@ -69,3 +106,6 @@ check: test rules signoff
 
 clean:
 	rm -rf build
+
+distclean: clean
+	rm -rf $(VENV)

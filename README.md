@@ -9,18 +9,28 @@ an 8-bit H-bridge amplifier, whose code steps a sample-and-hold Gaussian envelop
 
 ## 1  Use
 
-Two commands are needed. The first builds every layout (build/gds/) and netlist
-(build/netlist/) from source, the synthesizer's cells and the primitive
-gallery; the second runs the tests and the sign-off.
+Two commands are needed, run from the project's root with PDK_ROOT naming the
+folder that holds ihp-sg13g2 (here /opt/pdk).
 
     make
     make check
 
+The first builds every layout (build/gds/) and netlist (build/netlist/) from
+source, the synthesizer's cells and the primitive gallery. When the project's
+Python environment is missing, broken or older than pyproject.toml, it first
+installs it in .venv/ with the python3.11 found on PATH (another can be named
+by `make PYTHON3=...`): klayout, numpy, scipy, jinja2 and pytest from PyPI,
+and the project itself in editable mode. An install that fails removes .venv/
+and stops before anything is built. `make distclean` removes the build and the
+environment.
+
 `make check` runs pytest, the project's own layout rules (the substrate guard
 ring around the ring oscillator, and the load matching of the ring nodes and
 the phase-buffer outputs on the extracted carrier),
-`signoff run signoff/primitives.toml` and `signoff run signoff/uwb_synth.toml`. `.ci/run` installs a Python 3.11 virtual
-environment with klayout, numpy, scipy, jinja2 and pytest, and calls `make check`.
+`signoff run signoff/primitives.toml` and `signoff run signoff/uwb_synth.toml`.
+Every recipe, and every bench and fault build that signoff starts from it,
+finds the environment's python first on PATH. `.ci/run` checks the tools and
+PDK_ROOT and calls the same two commands.
 
 ## 2  Tools
 
