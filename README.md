@@ -32,6 +32,18 @@ Every recipe, and every bench and fault build that signoff starts from it,
 finds the environment's python first on PATH. `.ci/run` checks the tools and
 PDK_ROOT and calls the same two commands.
 
+The times below were measured on a clean clone of commit 7d44480 with an empty
+HOME, PATH set to /usr/local/bin:/usr/bin:/bin and nothing else set but
+PDK_ROOT, on this 8-core machine (`time make`, then `time make check`).
+
+| command      | wall time  | CPU time   |
+|--------------|------------|------------|
+| `make`       | 22 s       | 21 s       |
+| `make check` | 4 min 26 s | 14.6 min   |
+
+Of the first, the environment takes about 18 s, measured alone with
+`make $PWD/.venv/ready` on a second clean clone of the same commit.
+
 ## 2  Tools
 
 The following tools must be installed.
