@@ -10,7 +10,7 @@ an 8-bit H-bridge amplifier, whose code steps a sample-and-hold Gaussian envelop
 ## 1  Use
 
 Two commands are needed, run from the project's root with PDK_ROOT naming the
-folder that holds ihp-sg13g2 (here /opt/pdk).
+folder that holds ihp-sg13g2.
 
     make
     make check
