@@ -13,7 +13,7 @@ SOURCES := $(shell find mastro schematic -name '*.py' -o -name '*.spice' -o -nam
 EXTRACTED := build/extracted/carrier.spice
 MERGED    := build/extracted/carrier.merged.spice
 
-.PHONY: all layouts netlists gallery pex codes test rules signoff check clean distclean
+.PHONY: all layouts netlists gallery pex codes test rules signoff check crossings clean distclean
 
 all: netlists gallery
 
@@ -103,6 +103,10 @@ signoff: pex gallery
 	$(SIGNOFF) run signoff/uwb_synth.toml
 
 check: test rules signoff
+
+# the carrier at the sign-off corners and the crossings, never run by CI
+crossings: pex
+	$(PYTHON) study/carrier/run.py crossings
 
 clean:
 	rm -rf build

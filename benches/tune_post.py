@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from mastro.measure import (MeasureError, crossings, duty_faults, frequency_ghz, is_double, leg_duties,
-                            min_period_swing, read_table, spurs_dbc, start_time_ns, tune_range)
+                            lost_top, min_period_swing, read_table, spurs_dbc, start_time_ns, tune_range)
 
 VCTRL_START = 0.3
 VCTRL_STEP  = 0.05
@@ -171,13 +171,15 @@ def main():
         print(describe(record))
         records.append(record)
 
-    low, high, why = tune_range((r["vctrl"], r["frequency"], r["ok"]) for r in records)
+    points = [(r["vctrl"], r["frequency"], r["ok"]) for r in records]
+    low, high, why = tune_range(points)
     if why:
         print(f"# tuning range fails: {why}")
     good = [r for r in records if r["ok"]]
     show("f_low_ghz", low)
     show("f_high_ghz", high)
     print(f"tune_points_ok = {len(good)}")
+    print(f"lost_top = {lost_top(points)}")
     if not why and len(good) > 1:
         show("kvco_ghz_per_v", (high - low) / (good[-1]["vctrl"] - good[0]["vctrl"]))
 

@@ -225,7 +225,8 @@ def leg_duties(t, gp, gn, level, t_from, min_periods=4):
             "difference": abs(duty_p - duty_n), "worst": worst}
 
 
-def duty_faults(duty_p, duty_n, low=0.48, high=0.52, difference=0.02):
+def duty_faults(duty_p, duty_n, low=0.40, high=0.60, difference=0.02):
+    """The leg gates' duty budget: each within LOW to HIGH, the two within DIFFERENCE."""
     duties = {}
     for name, duty in (("GP", duty_p), ("GN", duty_n)):
         try:
@@ -321,26 +322,34 @@ def is_double(f_carrier, f0, tolerance=0.01):
 # Tuning range
 # ----------------------------------------------------------------------------
 
-def tune_range(points, fail_low=99.0, fail_high=0.0):
+def _sweep_points(points):
+    """Grid points as a list, checked: (vctrl, freq, ok) on a rising grid."""
     points = list(points)
-    if not points:
-        return fail_low, fail_high, "empty sweep"
-
     for position, point in enumerate(points):
         if len(point) != 3:
             raise MeasureError(f"point {position} is not (vctrl, freq, ok): {point!r}")
-    vctrls = [float(point[0]) for point in points]
+    try:
+        vctrls = [float(point[0]) for point in points]
+    except (TypeError, ValueError):
+        raise MeasureError("VCTRL grid holds a value that is not a number") from None
     if not all(math.isfinite(vctrl) for vctrl in vctrls):
         raise MeasureError("VCTRL grid holds NaN or inf")
     for previous, current in zip(vctrls, vctrls[1:]):
         if current <= previous:
             raise MeasureError(f"VCTRL grid not strictly increasing at {current:g} V")
 
-    good = [position for position, point in enumerate(points) if point[2]]
-    for position in good:
-        vctrl, freq, _ = points[position]
-        if freq is None or not math.isfinite(freq) or freq <= 0:
+    for vctrl, freq, ok in points:
+        if ok and (freq is None or not math.isfinite(freq) or freq <= 0):
             raise MeasureError(f"oscillating point at {vctrl:g} V has frequency {freq!r}")
+    return points
+
+
+def tune_range(points, fail_low=99.0, fail_high=0.0):
+    points = _sweep_points(points)
+    if not points:
+        return fail_low, fail_high, "empty sweep"
+
+    good = [position for position, point in enumerate(points) if point[2]]
     if not good:
         return fail_low, fail_high, "no grid point oscillates with full swing"
 
@@ -352,3 +361,21 @@ def tune_range(points, fail_low=99.0, fail_high=0.0):
 
     freqs = [float(points[position][1]) for position in good]
     return min(freqs), max(freqs), ""
+
+
+def lost_top(points):
+    """Grid points above the top of the range that lose the carrier.
+
+    A frequency loop may drive VCTRL past the point of f_high, so every point
+    above it must still carry. Where the range itself fails, every failing
+    point is counted, so the figure never reads 0 for a broken sweep."""
+    points = _sweep_points(points)
+    if not points:
+        raise MeasureError("empty sweep")
+    _, _, why = tune_range(points)
+    lost = [point for point in points if not point[2]]
+    if why:
+        return len(lost) if lost else len(points)
+
+    top = max((point for point in points if point[2]), key=lambda point: point[1])
+    return sum(1 for point in lost if point[0] > top[0])

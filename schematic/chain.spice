@@ -14,13 +14,18 @@
 * wider again: after extraction the chain lengthened the leg gate's high time
 * at ss_hot by about 3.5 % near the channel and at tt by 0.2 %, and this pull
 * shortens it by 2.0 % at ss_hot and 1.2 % at tt.
+* Stage 2 is wider than the taper gives and has a P/N ratio of 2.1. Near the
+* ring's top speed the chain multiplies any stretch of the high time, and
+* stage 2 stretched it most (4.5 % at 4.1 GHz at ss, 1.08 V, -40 C). At 2.3
+* the leg gates lost their swing at the top of VCTRL at ff_cold, sf, fs and
+* ff at 1.08 V and 85 C; at 1.9 they lost it at fs instead.
 .subckt chain IN OUT EN VDD VSS
 
 * stages 1 and 2
 XM1  N1   IN   VDD  VDD sg13_lv_pmos w=13.9u  l=0.13u ng=10 m=1
 XM2  N1   IN   VSS  VSS sg13_lv_nmos w=7.2u   l=0.13u ng=5  m=1
-XM3  N2   N1   VDD  VDD sg13_lv_pmos w=12.42u l=0.13u ng=6  m=1
-XM4  N2   N1   VSS  VSS sg13_lv_nmos w=5.4u   l=0.13u ng=4  m=1
+XM3  N2   N1   VDD  VDD sg13_lv_pmos w=16u    l=0.13u ng=8  m=1
+XM4  N2   N1   VSS  VSS sg13_lv_nmos w=7.8u   l=0.13u ng=6  m=1
 
 * stages 3 and 4, gated
 XM5  N3   N2   VDD  VDD sg13_lv_pmos w=18.2u  l=0.13u ng=10 m=1

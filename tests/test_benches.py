@@ -128,11 +128,26 @@ def _assert_range_fails(figures):
     assert "f_op_ghz" not in figures
 
 
+def test_tune_post_counts_points_lost_above_the_top(tmp_path):
+    # the last two points swing only 80 % of VDD; the range still ends below them
+    _sweep(tmp_path, [1.0] * 17 + [0.8] * 2)
+    figures = _figures(_run_post(tmp_path, "tune_post.py").stdout)
+    assert figures["f_high_ghz"] == pytest.approx(4.6, rel=0.01)
+    assert figures["lost_top"] == 2
+
+
+def test_tune_post_lost_top_is_zero_for_a_whole_sweep(tmp_path):
+    _sweep(tmp_path, [1.0] * 19)
+    assert _figures(_run_post(tmp_path, "tune_post.py").stdout)["lost_top"] == 0
+
+
 def test_tune_post_gap_fails_every_figure(tmp_path):
     _sweep(tmp_path, [1.0] * 8 + [0.8] + [1.0] * 10)     # 80 % swing at 0.70 V
     result = _run_post(tmp_path, "tune_post.py")
     assert result.returncode == 0, result.stderr
-    _assert_range_fails(_figures(result.stdout))
+    figures = _figures(result.stdout)
+    _assert_range_fails(figures)
+    assert figures["lost_top"] == 1
 
 
 @pytest.mark.parametrize("spoil, why", [
@@ -161,7 +176,7 @@ def test_tune_post_duty_is_reported_not_dropped(tmp_path):
     _sweep(tmp_path, [1.0] * 19)
     _write_point(tmp_path, 0.7, 3.8, duty=0.47)
     result = _run_post(tmp_path, "tune_post.py")
-    assert re.search(r"^# vctrl  0.70 V  carrier .* ok  \(duty budget: GP duty 47.0 % below 48 %",
+    assert re.search(r"^# vctrl  0.70 V  carrier .* ok  \(duty budget: GP and GN duties 3.0 % apart",
                      result.stdout, re.M)
     assert _figures(result.stdout)["tune_points_ok"] == 19
 

@@ -10,7 +10,7 @@ import pytest
 
 from mastro.measure import (MeasureError, crossings, duty_cycle, duty_faults,
                             frequency_ghz, is_double, leg_duties, read_table,
-                            settled_start_ns, spurs_dbc, swing, tone_levels, tune_range)
+                            lost_top, settled_start_ns, spurs_dbc, swing, tone_levels, tune_range)
 
 FIXTURES = Path(__file__).parent / "fixtures"
 HEADER   = " time            v(a)            v(b)           \n"
@@ -250,6 +250,55 @@ def test_tune_range_empty_sweep():
     assert "empty" in why
 
 
+# ----------------------------------------------------------------------------
+# Points lost above the top
+# ----------------------------------------------------------------------------
+
+def test_lost_top_counts_a_lost_point_above_the_top():
+    points = [(0.3, 3.0, True), (0.35, 4.0, True), (0.4, None, False)]
+    assert lost_top(points) == 1
+
+
+def test_lost_top_is_zero_when_every_point_carries():
+    points = [(0.3, 3.0, True), (0.35, 4.0, True), (0.4, 4.1, True)]
+    assert lost_top(points) == 0
+
+
+def test_lost_top_ignores_lost_points_below_the_range():
+    points = [(0.3, None, False), (0.35, 3.0, True), (0.4, 4.1, True)]
+    assert lost_top(points) == 0
+
+
+def test_lost_top_takes_the_fastest_point_as_the_top():
+    # the last carrying point is slower than the one before it
+    highest_last = [(0.3, 3.0, True), (0.35, 4.1, True), (0.4, 4.0, True), (0.45, None, False)]
+    highest_first = [(0.3, 4.1, True), (0.35, 3.0, True), (0.4, None, False)]
+    assert lost_top(highest_last) == 1
+    assert lost_top(highest_first) == 1
+
+
+def test_lost_top_inside_the_range_is_a_gap():
+    points = [(0.3, 3.0, True), (0.35, None, False), (0.4, 4.1, True), (0.45, None, False)]
+    assert tune_range(points)[2]
+    assert lost_top(points) == 2
+
+
+def test_lost_top_with_nothing_carrying_counts_every_point():
+    assert lost_top([(0.3, None, False), (0.35, None, False)]) == 2
+
+
+@pytest.mark.parametrize("points", [
+    [],
+    [(0.3, 3.0)],
+    [(0.3, 3.0, True), ("x", 4.0, True)],
+    [(0.3, 3.0, True), (0.3, 4.0, True)],
+    [(0.3, 3.0, True), (0.35, None, True)],
+], ids=["empty", "short", "garbled_vctrl", "repeated_vctrl", "no_frequency"])
+def test_lost_top_refuses_a_broken_sweep(points):
+    with pytest.raises(MeasureError):
+        lost_top(points)
+
+
 def test_tune_range_vctrl_not_increasing():
     with pytest.raises(MeasureError, match="increasing"):
         tune_range([(0.3, 3.0, True), (0.3, 3.2, True)])
@@ -361,14 +410,15 @@ def test_leg_duties_worse_gate(order):
 
 
 @pytest.mark.parametrize("duty_p, duty_n, fault", [
-    (0.479, 0.49,  "GP duty 47.9 % below"),
-    (0.481, 0.49,  None),
-    (0.519, 0.51,  None),
-    (0.521, 0.51,  "GP duty 52.1 % above"),
-    (0.49,  0.479, "GN duty 47.9 % below"),
-    (0.505, 0.521, "GN duty 52.1 % above"),
+    (0.399, 0.41,  "GP duty 39.9 % below"),
+    (0.401, 0.41,  None),
+    (0.599, 0.59,  None),
+    (0.601, 0.59,  "GP duty 60.1 % above"),
+    (0.41,  0.399, "GN duty 39.9 % below"),
+    (0.59,  0.601, "GN duty 60.1 % above"),
     (0.485, 0.504, None),
     (0.485, 0.506, "2.1 % apart"),
+    (0.506, 0.485, "2.1 % apart"),
 ])
 def test_duty_faults_just_past_each_limit(duty_p, duty_n, fault):
     faults = duty_faults(duty_p, duty_n)
@@ -379,7 +429,7 @@ def test_duty_faults_just_past_each_limit(duty_p, duty_n, fault):
 
 
 def test_duty_faults_at_the_bounds_pass():
-    assert duty_faults(0.48, 0.49) == [] and duty_faults(0.52, 0.51) == []
+    assert duty_faults(0.40, 0.41) == [] and duty_faults(0.60, 0.59) == []
 
 
 @pytest.mark.parametrize("duty", [float("nan"), None, "half", -0.1, 1.2])

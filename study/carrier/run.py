@@ -19,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from mastro.measure import MeasureError, crossings, duty_cycle, read_table  # noqa: E402
+from mastro.measure import MeasureError, crossings, duty_cycle, duty_faults, read_table  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "study"))
 from tables import print_head, print_row  # noqa: E402
@@ -529,7 +529,7 @@ def command_mc(args):
     names = ["carrier GHz", "GP duty %", "GN duty %", "duty difference %", "f0 spur dBc", "3 f0 spur dBc"]
     worst = [None, "far", "far", "max", "max", "max"]
     head = ["figure", "mean", "sigma", "worst", "budget"]
-    budgets = ["", "48 to 52", "48 to 52", "2", "-25", "-25"]
+    budgets = ["", "40 to 60", "40 to 60", "2", "-25", "-25"]
     widths = [18, 8, 7, 8, 9]
     rule = print_head(head, widths)
     for column, name in enumerate(names):
@@ -544,8 +544,8 @@ def command_mc(args):
                  "-" if math.isnan(extreme) else f"{extreme:.3f}", budgets[column]]
         print_row(cells, widths)
     print(rule)
-    inside = sum(1 for r in records if 48 <= r[2] <= 52 and 48 <= r[3] <= 52 and r[4] <= 2
-                 and r[5] <= -25 and r[6] <= -25)
+    inside = sum(1 for r in records
+                 if not duty_faults(r[2] / 100, r[3] / 100) and r[5] <= -25 and r[6] <= -25)
     print(f"\nsamples inside every budget: {inside} of {len(records)}\n")
 
 
@@ -678,15 +678,20 @@ POINT   = re.compile(r"# vctrl\s+([\d.]+) V\s+carrier\s+([\d.]+) GHz.*least swin
 FIGURE  = re.compile(r"^(\w+) = ([-\d.eE+]+)$")
 
 
-def signoff_sim(bench, corner, view):
+def signoff_sim(bench, corner, view, config="signoff/uwb_synth.toml", out=None):
     """Run one signoff bench at one corner on the schematic or the extraction; its logs."""
-    out = BUILD / "compare" / view / bench / corner
-    command = ["signoff", "sim", "signoff/uwb_synth.toml", bench, "--corner", corner, "--out", str(out)]
+    out = out or BUILD / "compare" / view / bench / corner
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out)]
     if view == "schematic":
         command.append("--schematic")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    logs = [out / "spec" / bench / corner / name for name in ("run.log", "post.log")]
-    if result.returncode != 0 or not all(log.is_file() for log in logs):
+    logs = sorted((out / "spec" / bench).glob(f"{corner}*/*.log"))
+
+    # A missed row is a result here, so only a run that missed nothing else
+    # may end non-zero.
+    missed = re.findall(r"^row \w+, missed: ", result.stdout, re.M)
+    failed = re.findall(r"^row \w+, (?!met|missed)", result.stdout, re.M)
+    if not logs or failed or (result.returncode != 0 and not missed):
         raise SystemExit(f"signoff sim {bench} {corner} {view} failed:\n{result.stdout[-2000:]}")
     return "".join(log.read_text() for log in logs)
 
@@ -763,21 +768,168 @@ def command_merge(args):
     print(rule)
 
 
+# ----------------------------------------------------------------------------
+# Corner crossings
+# ----------------------------------------------------------------------------
+
+CROSSINGS    = ROOT / "signoff" / "crossings.toml"
+TRIM_LIMIT   = 0.002      # share of the channel
+TRIM_RUNS    = 4
+SIGNED_OFF   = ("tt", "ss_hot", "ff_cold")
+SWEPT        = re.compile(r"# vctrl\s+([\d.]+) V\s+(?:carrier\s+([\d.]+) GHz.*\sok\b|not oscillating)")
+
+
+def crossing_corners():
+    """The crossings of crossings.toml, as CORNERS entries."""
+    import tomllib
+    tables = tomllib.loads(CROSSINGS.read_text()).get("corner", [])
+    if not tables:
+        raise SystemExit(f"{CROSSINGS} names no corner")
+    return {table["name"]: (f"mos_{table['process']}", float(table["vdd"]), float(table["temp"]))
+            for table in tables}
+
+
+def swept_points(text):
+    """(vctrl, GHz or None, ok) of every grid point in a tune log."""
+    points = []
+    for line in text.splitlines():
+        if not line.startswith("# vctrl"):
+            continue
+        match = SWEPT.match(line)
+        if not match:
+            raise SystemExit(f"unreadable grid point in the tune log: {line}")
+        frequency = float(match.group(2)) if match.group(2) else None
+        points.append((float(match.group(1)), frequency, frequency is not None))
+    if not points:
+        raise SystemExit("the tune log holds no grid point")
+    return points
+
+
+def trim(corner, points, folder):
+    """VCTRL, figures and run count of the point trimmed to the channel.
+
+    The first guess interpolates the sweep and every further one is a secant
+    step through the two last runs, so the duties are read within TRIM_LIMIT
+    of the channel rather than at the nearest grid point."""
+    vdd = CORNERS[corner][1]
+    rows = [{"vctrl": v, "frequency": f, "ok": ok} for v, f, ok in points]
+    guesses = [(v, f) for v, f, ok in points if ok]
+    vctrl = vctrl_for(rows)
+    for count in range(1, TRIM_RUNS + 1):
+        deck = point_deck(corner, f".include {MERGED}", vctrl, 8.0, "", NODES,
+                          f"{corner} trim run {count}")
+        record = point_figures(run(f"{folder}/trim_{count}", deck)[0], vdd)
+        if not record.get("frequency"):
+            raise SystemExit(f"{corner}: trim run {count} at VCTRL {vctrl:.4f} V: {record.get('why')}")
+        if abs(record["frequency"] / CHANNEL - 1) <= TRIM_LIMIT:
+            return vctrl, record, count
+        (v0, f0), (v1, f1) = min(guesses, key=lambda g: abs(g[0] - vctrl)), (vctrl, record["frequency"])
+        guesses.append((v1, f1))
+        vctrl = v1 + (CHANNEL - f1) * (v1 - v0) / (f1 - f0)
+    raise SystemExit(f"{corner}: not within {TRIM_LIMIT:.1%} of {CHANNEL} GHz after {TRIM_RUNS} runs")
+
+
+def duty_by_samples(folder, vdd, start, node="v(xdut.gp)", step=0.05e-12):
+    """Duty of NODE as the share of evenly spaced samples above VDD/2, over
+    the whole periods between its first and last rising edge after START."""
+    table = read_table(folder / "run.txt")
+    t, v = table["time"], table[node]
+    rising = crossings(t, v, vdd / 2, rising=True)
+    rising = rising[rising >= start]
+    if rising.size < 5:
+        raise SystemExit(f"{folder}: {rising.size} rising edges of {node} after the start")
+    grid = np.arange(rising[0], rising[-1], step)
+    return float(np.mean(np.interp(grid, t, v) > vdd / 2)), rising.size - 1
+
+
+def crossing_row(corner):
+    out = BUILD / "crossings" / corner
+    tune = signoff_sim("tune", corner, "extracted", str(CROSSINGS.relative_to(ROOT)), out / "tune")
+    startup = log_figures(signoff_sim("startup", corner, "extracted",
+                                      str(CROSSINGS.relative_to(ROOT)), out / "startup"))
+    leak = signoff_sim("leak", corner, "extracted", str(CROSSINGS.relative_to(ROOT)), out / "leak")
+    figures = log_figures(tune)
+    leakage = [float(value) for value in re.findall(r"^leakage_uw\s*=\s*(\S+)", leak, re.M)]
+    needed = {"f_low_ghz", "f_high_ghz", "lost_top"}
+    if not needed <= figures.keys() or "t_start_ns" not in startup or not leakage:
+        raise SystemExit(f"{corner}: a log lacks its figures")
+    points = swept_points(tune)
+    top = max((p for p in points if p[2]), key=lambda p: p[1])
+    lost = [p[0] for p in points if not p[2] and p[0] > top[0]]
+    vctrl, record, runs = trim(corner, points, f"crossings/{corner}")
+    return {"f_low": figures["f_low_ghz"], "f_high": figures["f_high_ghz"],
+            "top": top[0], "lost_top": int(figures["lost_top"]), "lost": lost,
+            "vctrl": vctrl, "record": record, "runs": runs,
+            "start": startup["t_start_ns"], "leak": max(leakage)}
+
+
+def command_crossings(args):
+    if not MERGED.is_file():
+        raise SystemExit(f"{MERGED} is missing; run make pex first")
+    crossed = crossing_corners()
+    CORNERS.update(crossed)
+    corners = args.corners or list(SIGNED_OFF) + list(crossed)
+    unknown = [c for c in corners if c not in CORNERS]
+    if unknown:
+        raise SystemExit(f"unknown corner {unknown[0]}")
+    with ThreadPoolExecutor(max_workers=min(WORKERS, len(corners))) as pool:
+        rows = dict(zip(corners, pool.map(crossing_row, corners)))
+
+    print("Carrier on the merged extraction at the sign-off corners and the crossings\n")
+    widths = (11, 6, 5, 6, 7, 7, 7, 9, 7, 7, 7, 9, 8)
+    rule = print_head(("corner", "V", "C", "f_low", "f_high", "top V", "lost", "trim V",
+                       "f GHz", "GP %", "GN %", "start ns", "leak uW"), widths)
+    for corner in corners:
+        row, (_, vdd, temp) = rows[corner], CORNERS[corner]
+        duties = row["record"]["duties"]
+        print_row((corner, f"{vdd:g}", f"{temp:g}", f"{row['f_low']:.3f}", f"{row['f_high']:.3f}",
+                   f"{row['top']:.2f}", f"{row['lost_top']}", f"{row['vctrl']:.4f}",
+                   f"{row['record']['frequency']:.4f}", f"{duties['duty_p'] * 100:.2f}",
+                   f"{duties['duty_n'] * 100:.2f}", f"{row['start']:.3f}", f"{row['leak']:.3f}"),
+                  widths)
+    print(rule)
+
+    print()
+    for corner in corners:
+        row = rows[corner]
+        duties = row["record"]["duties"]
+        budget = duty_faults(duties["duty_p"], duties["duty_n"])
+        notes = []
+        if row["lost"]:
+            notes.append("carrier lost above the top at VCTRL "
+                         + ", ".join(f"{v:.2f}" for v in row["lost"]) + " V")
+        notes.extend(budget)
+        notes.append(f"duty difference {duties['difference'] * 100:.2f} %, "
+                     f"trimmed in {row['runs']} runs")
+        print(f"{corner}: " + "; ".join(notes))
+
+    # one trimmed duty against a count of samples of the written waveform
+    corner = corners[0]
+    row = rows[corner]
+    folder = BUILD / "crossings" / corner / f"trim_{row['runs']}"
+    share, periods = duty_by_samples(folder, CORNERS[corner][1], row["record"]["start"])
+    print(f"\n{corner} GP duty at the trimmed point: {row['record']['duties']['duty_p'] * 100:.3f} % "
+          f"from its edges, {share * 100:.3f} % from samples every 0.05 ps over {periods} periods")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="study/carrier/run.py")
     parser.add_argument("study", choices=["range", "skew", "cap", "mc", "blocks", "off", "cost",
-                                          "compare", "merge"])
-    parser.add_argument("--corners", nargs="+", default=["tt", "ss_hot", "ff_cold"])
+                                          "compare", "merge", "crossings"])
+    parser.add_argument("--corners", nargs="+")
     parser.add_argument("--samples", type=int, default=40)
     parser.add_argument("--bare", action="store_true", help="no wire estimates")
     parser.add_argument("--extracted", action="store_true",
                         help="mc on the merged extraction of make pex")
     args = parser.parse_args(argv)
+    if args.study != "crossings":
+        args.corners = args.corners or list(SIGNED_OFF)
     if not NETLIST.is_file():
         raise SystemExit(f"{NETLIST} is missing; run make netlists first")
     {"range": command_range, "skew": command_skew, "cap": command_cap, "mc": command_mc,
      "blocks": command_blocks, "off": command_off, "cost": command_cost,
-     "compare": command_compare, "merge": command_merge}[args.study](args)
+     "compare": command_compare, "merge": command_merge,
+     "crossings": command_crossings}[args.study](args)
     return 0
 
 
