@@ -170,3 +170,40 @@ def test_trim_fails_where_a_run_stops(monkeypatch):
     fake_runs(monkeypatch, lambda v: None)
     with pytest.raises(SystemExit, match="stops"):
         run.trim("tt", SWEEP, "unit")
+
+
+# ----------------------------------------------------------------------------
+# One signoff bench run
+# ----------------------------------------------------------------------------
+
+def fake_signoff(monkeypatch, tmp_path, returncode, stdout, logs=True):
+    def simulate(command, **options):
+        out = Path(command[command.index("--out") + 1])
+        if logs:
+            folder = out / "spec" / "tune" / "tt"
+            folder.mkdir(parents=True)
+            (folder / "post.log").write_text("f_high_ghz = 4.4\n")
+        return run.subprocess.CompletedProcess(command, returncode, stdout, "")
+    monkeypatch.setattr(run.subprocess, "run", simulate)
+    return tmp_path / "out"
+
+
+def test_signoff_run_with_a_missed_row_is_a_result(monkeypatch, tmp_path):
+    out = fake_signoff(monkeypatch, tmp_path, 1, "row f_high, met: 4.4 GHz\nrow lost_top, missed: 4\n")
+    assert "f_high_ghz" in run.signoff_sim("tune", "tt", "extracted", out=out)
+
+
+def test_signoff_run_missed_on_the_schematic_is_a_result(monkeypatch, tmp_path):
+    out = fake_signoff(monkeypatch, tmp_path, 1, "row lost_top, missed on the schematic: 4\n")
+    assert "f_high_ghz" in run.signoff_sim("tune", "tt", "schematic", out=out)
+
+
+@pytest.mark.parametrize("returncode, stdout, logs", [
+    (1, "row f_high, met: 4.4 GHz\n", True),
+    (0, "row f_high, not measured: no value\n", True),
+    (0, "row f_high, met: 4.4 GHz\n", False),
+], ids=["crash", "unmeasured_row", "no_logs"])
+def test_signoff_run_that_failed_stops(monkeypatch, tmp_path, returncode, stdout, logs):
+    out = fake_signoff(monkeypatch, tmp_path, returncode, stdout, logs)
+    with pytest.raises(SystemExit, match="failed"):
+        run.signoff_sim("tune", "tt", "extracted", out=out)

@@ -165,10 +165,13 @@ def run(folder, text, seed=None):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    init = SPICEINIT.read_text()
+    # The kit's mismatch is drawn while ngspice reads the deck, which a
+    # rndseed in .spiceinit does not reach: three runs of one deck with it
+    # gave three different samples. The deck's own seed option fixes them.
     if seed is not None:
-        init += f"\nset rndseed={seed}\n"
-    (folder / ".spiceinit").write_text(init)
+        title, rest = text.split("\n", 1)
+        text = f"{title}\n.option seed={seed}\n{rest}"
+    (folder / ".spiceinit").write_text(SPICEINIT.read_text())
     (folder / "deck.sp").write_text(text)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
 
@@ -689,7 +692,7 @@ def signoff_sim(bench, corner, view, config="signoff/uwb_synth.toml", out=None):
 
     # A missed row is a result here, so only a run that missed nothing else
     # may end non-zero.
-    missed = re.findall(r"^row \w+, missed: ", result.stdout, re.M)
+    missed = re.findall(r"^row \w+, missed\b", result.stdout, re.M)
     failed = re.findall(r"^row \w+, (?!met|missed)", result.stdout, re.M)
     if not logs or failed or (result.returncode != 0 and not missed):
         raise SystemExit(f"signoff sim {bench} {corner} {view} failed:\n{result.stdout[-2000:]}")
@@ -900,7 +903,7 @@ def command_crossings(args):
                          + ", ".join(f"{v:.2f}" for v in row["lost"]) + " V")
         notes.extend(budget)
         notes.append(f"duty difference {duties['difference'] * 100:.2f} %, "
-                     f"trimmed in {row['runs']} runs")
+                     f"trim runs {row['runs']}")
         print(f"{corner}: " + "; ".join(notes))
 
     # one trimmed duty against a count of samples of the written waveform
