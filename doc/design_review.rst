@@ -308,10 +308,11 @@ status on the carrier schematic of commit 844b941.
 5  Status of the drawn carrier
 ==============================
 
-The carrier path is drawn and signed off on its extraction. Its figures at
-commit ea2fe37 are given in the following table, from ``signoff run
-signoff/uwb_synth.toml`` and ``python study/carrier/run.py compare`` (carrier
-study, section 13).
+The carrier path is drawn and signed off on its extraction. Its figures on
+the design of commit 539056a are given in the following table, from ``signoff
+run signoff/uwb_synth.toml``, ``make crossings`` and ``python
+study/carrier/run.py compare`` (carrier study, sections 13.1 and 13.5). The
+duties are read at the point trimmed to 3993.6 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -321,23 +322,30 @@ study, section 13).
      - measured
    * - carrier f_high at ss_hot, extracted
      - >= 4.4 GHz (row 4.0 GHz)
-     - 4.532 GHz
+     - 4.398 GHz
+   * - carrier f_high at every crossing
+     - >= 4.2 GHz
+     - 4.223 GHz at ss, 1.08 V, -40 C
    * - carrier f_low at ff_cold, extracted
      - <= 2.8 GHz (row 3.1 GHz)
      - 2.049 GHz
-   * - leg-gate swing at f_high
+   * - leg-gate swing above 3.99 GHz
      - >= 90 % of VDD
-     - 95.7 to 100.3 %
+     - 97.8 % or more at the sign-off corners, 91.7 % or more at the
+       crossings
+   * - grid points above the top that lose the carrier (lost_top row)
+     - 0
+     - 0 at the sign-off corners and seven crossings, 4 at ss, 1.08 V, -40 C
    * - extracted wire on a ring node
      - <= 8 fF
      - 31 to 32 fF of extracted capacitance, about 24 fF of it wire
    * - leg-gate duty near 3993.6 MHz, each
-     - 48 % to 52 %
-     - 48.9 to 49.0 % at tt, 50.4 and 51.6 % at ss_hot, 50.1 to 50.2 % at
-       ff_cold
+     - 40 % to 60 %
+     - 47.0 % to 54.6 % over the sign-off corners and the crossings
    * - leg-gate duty difference near 3993.6 MHz
      - <= 2 %
-     - 0.11 % at tt, 1.26 % at ss_hot, 0.06 % at ff_cold
+     - 0.11 % at tt, 0.95 % at ss_hot, 0.05 % at ff_cold, 1.20 % at most at
+       the crossings
    * - ring and buffer load matching (own rule)
      - 0.85 fF and 1.46 fF
      - 0.27 fF and 0.22 fF
@@ -345,6 +353,71 @@ study, section 13).
 The ring reaches its range only because its stage and bias were made 1.5
 times as wide after the first extraction; at the study's sizes f_high was
 3.65 GHz at ss_hot. Both tail_shrunk entries are caught on the extraction:
-the f_high entry because f_high falls to 2.39 GHz at ss_hot, and both entries
+the f_high entry because f_high falls to 2.51 GHz at ss_hot, and both entries
 because the skewed ring leaves a gap in the tuning range at ff_cold, where the
 tune bench then prints a failing range. No row was eased.
+
+6  Corrections from the drawn carrier
+=====================================
+
+The plan's review was extended after the drawn carrier was run at eight
+crossings of the specification's ranges and a K=5 pulse was run on its
+extraction with stand-ins of the banks. The plan took two findings from those
+runs. The following table keeps each with its failing case, its severity, the
+fix, the run that covers it, and its status at commit 539056a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 17 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R11 (revised)
+     - The duty budget of 48 % to 52 % on each leg gate came from a
+       square-wave model in which a 4 % shift of one duty was a difference of
+       8 %. Equal duties keep the output's half-wave symmetry (23.4 dB at
+       46/46 % and 23.9 dB at 50/48 % in the envelope model), and over 40
+       mismatch samples the duties spread from 46 % to 51 % while the
+       rejection stayed within 19.88 dB to 20.15 dB.
+     - medium
+     - The budget is the difference of the two leg gates' duties, at most
+       2 %, with each duty within 40 % and 60 %. The tune bench, the study's
+       mismatch run and the crossings table judge against it.
+     - Carrier study, sections 13.4 and 13.5 (``run.py mc --extracted``,
+       ``make crossings``); ``duty_faults`` cases just past each bound.
+     - Met at every corner and crossing at the point trimmed to 3993.6 MHz
+       (each duty 47.0 % to 54.6 %, at most 1.20 % apart). Not met in
+       mismatch. At tt and 1.08 V every sample's duties lie within 40 % to
+       60 %, but 19 of 40 samples hold the 2 % difference and both spur
+       budgets (71 of 120 in a longer run, against 70 of 120 before the
+       change made for R15a); at ss_hot 4 of 40 do. The seeds now
+       reach the kit's mismatch draws; the earlier mismatch runs of the
+       carrier study were random draws that cannot be repeated.
+   * - R15a
+     - At ss, 1.08 V and -40 C the chains, not the ring, set the top: f_high
+       was 4.09 GHz and above VCTRL 0.80 V the leg gates lost the carrier,
+       which no bench reported because the lost points lie above the range.
+       The same run on the drawn carrier of commit f23c92d showed the carrier
+       lost above the top at ff_cold (4 grid points), sf, fs (4 each) and ff
+       at 1.08 V and 85 C (1).
+     - high
+     - The tune bench prints ``lost_top``, the grid points above f_high's
+       point that lose the carrier, and the own row lost_top holds it at 0.
+       ``make crossings`` runs tune, startup and leak at the eight crossings
+       outside CI. Stage 2 of each chain is wider at a P/N ratio of 2.05, and
+       the control branch's degeneration holds the ring's top about 3 %
+       lower.
+     - lost_top row in CI at tt, ss_hot and ff_cold; ``make crossings``
+       (carrier study, sections 13.5 and 13.6).
+     - Met at the three sign-off corners and at seven crossings (lost_top 0).
+       Not met at ss, 1.08 V, -40 C: f_high is 4.223 GHz, above the 4.2 GHz
+       aim, but lost_top is 4. Three recorded attempts (chain P/N, the
+       doubler's output, the ring's top held lower) did not reach it; the
+       doubler's pass gates hardly conduct at mid-supply there, and the
+       chains' duty gain is about 3 at 4.4 GHz and 5.5 at 4.8 GHz. The crossing stands in
+       signoff/pending. f_high at ss_hot fell from 4.532 GHz to 4.398 GHz,
+       0.002 GHz under its 4.4 GHz budget; the row's 4.0 GHz holds.

@@ -94,8 +94,11 @@ strip, so that both supplies run as straps beside their rows. The carrier
 places its blocks in two such rows about a channel of Metal5 tracks, with the
 ring in the middle of the lower row and the doubler above it, each side the
 mirror image of the other. The benches run on the carrier's extraction with
-its parallel fingers merged (`make pex`). The cells that signoff judges are
-listed in the following table.
+its parallel fingers merged (`make pex`). `make crossings` runs the carrier's
+benches at the sign-off corners and at eight crossings of the specification's
+ranges (signoff/crossings.toml), outside CI; its table is in
+doc/carrier_study.rst, section 13.5. The cells that signoff judges are listed
+in the following table.
 
 | cell         | content                                                  |
 |--------------|----------------------------------------------------------|
