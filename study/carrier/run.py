@@ -812,8 +812,8 @@ def trim(corner, points, folder):
     """VCTRL, figures and run count of the point trimmed to the channel.
 
     The first guess interpolates the sweep and every further one is a secant
-    step through the two last runs, so the duties are read within TRIM_LIMIT
-    of the channel rather than at the nearest grid point."""
+    step through the latest run and the nearest earlier point, so the duties
+    are read within TRIM_LIMIT of the channel rather than at a grid point."""
     vdd = CORNERS[corner][1]
     rows = [{"vctrl": v, "frequency": f, "ok": ok} for v, f, ok in points]
     guesses = [(v, f) for v, f, ok in points if ok]
