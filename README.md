@@ -59,6 +59,14 @@ The following tools must be installed.
 Only a last line `SIGNOFF PASS` from signoff is a sign-off. `SIGNOFF OPEN` means that
 everything that failed is listed in signoff/pending, which CI prints.
 
+A stretch row gates nothing in CI, because signoff prints its figure and goes
+on. Until it is met, or shown out of reach by analysis and three recorded
+attempts, it still has a row of its own in signoff/pending
+(project:stretch:ROW) with its best figure and the run that made it, and no
+release is cut while the list holds a row. The leakage and area rows stay
+there too while the banks and code buffers are missing from the top, because
+their figures are those of the carrier alone.
+
 ## 3  Layout
 
 | path            | content                                                  |
