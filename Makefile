@@ -7,13 +7,14 @@ SIGNOFF ?= signoff
 VENV    ?= $(CURDIR)/.venv
 PYTHON  := $(VENV)/bin/python
 READY   := $(VENV)/ready
-CELLS   := uwb_synth carrier carrier_bias quad_ring phase_buffer doubler chain leg
+CELLS   := uwb_synth carrier carrier_bias quad_ring phase_buffer doubler chain leg \
+           dca4 dca6 dca8 bank4 bank6 bank8 tgate_unit
 SOURCES := $(shell find mastro schematic -name '*.py' -o -name '*.spice' -o -name '*.j2')
 
 EXTRACTED := build/extracted/carrier.spice
 MERGED    := build/extracted/carrier.merged.spice
 
-.PHONY: all layouts netlists gallery pex codes test rules signoff check crossings clean distclean
+.PHONY: all layouts netlists gallery pex dca-pex codes test rules signoff check crossings clean distclean
 
 all: netlists gallery
 
@@ -81,6 +82,11 @@ build/netlist/%.spice:
 pex: netlists
 	$(SIGNOFF) extract -D merged= signoff/uwb_synth.toml carrier
 	$(PYTHON) -m mastro.pex $(EXTRACTED) $(MERGED)
+
+# dca8's extraction with each bit's units merged, for the merge check
+dca-pex: netlists
+	$(SIGNOFF) extract -D merged= signoff/uwb_synth.toml dca8
+	$(PYTHON) -m mastro.pex build/extracted/dca8.spice build/extracted/dca8.merged.spice
 
 # envelope codes, regenerated only by hand
 codes: $(READY)

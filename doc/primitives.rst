@@ -228,5 +228,6 @@ simulated time) and 4 s for the fault entry. It was not timed on 2 cores.
   in one block from the leaf schematic (``quad_ring``), with the stage's
   device order taken from the delay cell.
 - The unit transmission gate has its supplies as tap strips across its
-  bottom and top, so that units abut on them. How the compiler tiles it, and
-  whether its A and B pins move to the cell's edges, is the compiler's issue.
+  bottom and top, so that units abut on them. The compiler abuts units at a
+  column pitch of 1.02 um, where their tap contacts coincide, and keeps the A
+  and B pins in the middle (doc/compiler.rst).

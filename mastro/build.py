@@ -8,6 +8,9 @@ import sys
 
 from mastro import kit, netlist
 from mastro.blocks.carrier import cells_under, uwb_synth
+from mastro.blocks.dca import dca, unit_cell
+
+DCA_SIZES = (4, 6, 8)
 
 
 def build(out, schematic):
@@ -18,6 +21,9 @@ def build(out, schematic):
 
     layout = kit.new_layout()
     cells = cells_under(uwb_synth(layout, schematic))
+    unit = unit_cell(layout, schematic)
+    for bits in DCA_SIZES:
+        cells += [c for c in cells_under(dca(layout, unit, bits)) if c.name not in {k.name for k in cells}]
 
     sources = {p.stem: p for p in pathlib.Path(schematic).glob("*.spice")}
     for cell in cells:

@@ -55,6 +55,7 @@ class Cell:
     intent: Intent
     leaf: bool = False              # subcircuit comes from schematic/
     subcells: list = field(default_factory=list)   # Cells this one instantiates
+    abut: int = 0                   # column pitch at which copies abut, nm; 0 for none
 
     @property
     def layout(self):

@@ -102,4 +102,11 @@ def tgate(layout, name, wn=0.3, wp=0.6, l=0.13, route="pcell"):
         Device(name="XMN", model=N_MODEL, d="A", g="C", s="B", b="VSS", w=wn, l=l),
         Device(name="XMP", model=P_MODEL, d="A", g="CB", s="B", b="VDD", w=wp, l=l),
     ])
-    return Cell(name=name, kcell=cell, pins=pins, intent=intent)
+    # Copies abut where their tap contacts coincide and their devices and
+    # stubs keep their spacing.
+    contact = kit.RULES["cont_size"] + kit.RULES["cont_space"]
+    stubs = db.Region(cell.begin_shapes_rec(metal2)).bbox()
+    need = max(n_active.width() + kit.RULES["activ_space"], p_active.width() + kit.RULES["activ_space"],
+               stubs.width() + kit.RULES["mx_space"])
+    abut = -(-need // contact) * contact
+    return Cell(name=name, kcell=cell, pins=pins, intent=intent, abut=abut)

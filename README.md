@@ -72,6 +72,7 @@ their figures are those of the carrier alone.
 | path            | content                                                  |
 |-----------------|----------------------------------------------------------|
 | mastro/         | cell model, netlister, router                            |
+| mastro/compiler/ | weighted array compiler: placement, bank intent, bank router |
 | mastro/primitives/ | devices, via stacks, guard rings, unit gate, matched pair, delay cell |
 | mastro/gallery.py | every primitive by both drawing routes, for sign-off  |
 | mastro/blocks/  | generators of the synthesizer's cells                    |
@@ -105,8 +106,11 @@ mirror image of the other. The benches run on the carrier's extraction with
 its parallel fingers merged (`make pex`). `make crossings` runs the carrier's
 benches at the sign-off corners and at eight crossings of the specification's
 ranges (signoff/crossings.toml), outside CI; its table is in
-doc/carrier_study.rst, section 13.5. The cells that signoff judges are listed
-in the following table.
+doc/carrier_study.rst, section 13.5. The DCA's banks are tiled by the array
+compiler (mastro/compiler/) from the unit transmission gate, each bit's units
+spread about the bank's centre inside a ring of dummies; doc/compiler.rst
+describes the compiler, the banks and their checks. The cells that signoff
+judges are listed in the following table.
 
 | cell         | content                                                  |
 |--------------|----------------------------------------------------------|
@@ -118,6 +122,7 @@ in the following table.
 | doubler      | XNOR and XOR of the phases, its halves mirrored          |
 | chain        | tapered driver of one leg gate                           |
 | leg          | half-bridge leg                                          |
+| dca4, dca6, dca8 | the DCA's two banks of 4, 6 and 8 bits from the array compiler |
 
 The CML cells of the first carrier path, which missed its budget, are kept
 under study/ring/schematic/ as the record of that study.
