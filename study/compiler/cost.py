@@ -77,20 +77,20 @@ def main(argv=None):
 
     with tempfile.TemporaryDirectory(prefix="mastro-cost-") as folder:
         drawn, rows = cells_table(Path(folder))
-    print("| generator | drawing (s) |")
-    print("|-----------|-------------|")
+    print("| generator | drawing (ms) |")
+    print("|-----------|--------------|")
     for name, cpu in drawn.items():
-        print(f"| {name} | {cpu:.3f} |")
+        print(f"| {name} | {1e3 * cpu:.1f} |")
     print()
-    print("| cell | GDS (s) | subcircuit (s) |")
-    print("|------|---------|----------------|")
+    print("| cell | GDS (ms) | subcircuit (ms) |")
+    print("|------|----------|-----------------|")
     for name, gds, spice in rows:
-        print(f"| {name} | {gds:.3f} | {spice:.3f} |" if spice else f"| {name} | {gds:.3f} | leaf |")
+        print(f"| {name} | {1e3 * gds:.2f} | {1e3 * spice:.2f} |" if spice else f"| {name} | {1e3 * gds:.2f} | leaf |")
     print()
-    print("| bits | pattern | units | sites | compile (s) | per site (ms) |")
-    print("|------|---------|-------|-------|-------------|---------------|")
+    print("| bits | pattern | units | sites | compile (ms) | per site (ms) |")
+    print("|------|---------|-------|-------|--------------|---------------|")
     for bits, pattern, units, sites, cpu in growth_table():
-        print(f"| {bits} | {pattern} | {units} | {sites} | {cpu:.3f} | {1e3 * cpu / sites:.3f} |")
+        print(f"| {bits} | {pattern} | {units} | {sites} | {1e3 * cpu:.1f} | {1e3 * cpu / sites:.3f} |")
     return 0
 
 
