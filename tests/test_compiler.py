@@ -6,6 +6,7 @@ import dataclasses
 import math
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from mastro import kit, netlist
@@ -150,6 +151,19 @@ def test_unit_schematic_matches_the_drawn_gate(drawn):
 
     assert leaf.ports == gate.intent.ports
     assert devices(leaf) == devices(gate.intent)
+
+
+def test_mirrored_unit_keeps_its_tap_contacts(drawn):
+    """Odd columns are mirrored about the gate, so the tap contacts must map onto themselves."""
+    unit = drawn[1]
+    axis = unit.pin("C").box.center().x
+    contacts = db.Region(unit.kcell.begin_shapes_rec(kit.layer(unit.layout, "Cont")))
+    strips = [unit.pin(net).box.center().y for net in ("VSS", "VDD")]
+    for y in strips:
+        row = sorted(box.left for box in (p.bbox() for p in contacts.each()) if box.bottom < y < box.top)
+        mirrored = sorted(2 * axis - left - kit.RULES["cont_size"] for left in row)
+        assert row and row == mirrored
+        assert unit.abut % (kit.RULES["cont_size"] + kit.RULES["cont_space"]) == 0
 
 
 # ----------------------------------------------------------------------------

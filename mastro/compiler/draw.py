@@ -45,8 +45,8 @@ class Frame:
 
     @property
     def track_low(self):
-        """Lowest code track centre above a row, in that row's coordinates."""
-        return max(s.top for s in self.stub.values()) + SPACE + TRACK // 2
+        """Lowest code track centre above a row, clear of the B stack's raised pads."""
+        return self.tie["B"].y - TRACK // 2 + PAD_LENGTH + SPACE + TRACK // 2
 
     @property
     def track_high(self):
@@ -150,41 +150,52 @@ def draw_bank(layout, name, unit, placement, lines):
     trunk_x = {line: array.right + TRUNK_GAP + k * TRUNK_STEP for k, line in enumerate(lines)}
     top = array.top + TRUNK_TOP
 
+    # Every other column is mirrored about the unit's gate, so that
+    # neighbouring units face each other with like terminals (B to B, A to A)
+    # and add no coupling between A and B.
+    axis = unit_frame.gate["C"].x
+
+    def placed(site):
+        at = origin(site.row, site.column) - db.Point(0, 0)
+        if site.column % 2:
+            return db.Trans(at + db.Vector(2 * axis, 0)) * db.Trans(db.Trans.M90)
+        return db.Trans(at)
+
     # units, dummy ties and gate jogs
     jogs = {}
     for site in placement.sites:
-        at = origin(site.row, site.column) - db.Point(0, 0)
-        cell.insert(db.CellInstArray(unit.kcell.cell_index(), db.Trans(at)))
-        vss, vdd = (unit_frame.strip[net].moved(at) for net in ("VSS", "VDD"))
+        trans = placed(site)
+        cell.insert(db.CellInstArray(unit.kcell.cell_index(), trans))
+        vss, vdd = (unit_frame.strip[net].transformed(trans) for net in ("VSS", "VDD"))
+        stub = {net: unit_frame.stub[net].transformed(trans) for net in ("A", "B")}
+        tie = {net: trans * unit_frame.tie[net] for net in ("A", "B")}
         if site.bit is None:
-            c, cb = (unit_frame.pad[net].moved(at) for net in ("C", "CB"))
-            x = unit_frame.gate["C"].x + at.x
+            c, cb = (unit_frame.pad[net].transformed(trans) for net in ("C", "CB"))
+            x = (trans * unit_frame.gate["C"]).x
             _box(layout, cell, "Metal1", x - 100, vss.top, x + 100, c.bottom)
-            x = unit_frame.gate["CB"].x + at.x
             _box(layout, cell, "Metal1", x - 100, cb.top, x + 100, vdd.bottom)
             for net in ("A", "B"):
-                x, y = unit_frame.tie[net].x + at.x, vss.center().y
-                _box(layout, cell, "Metal2", x - 100, y, x + 100, unit_frame.stub[net].bottom + at.y + TRACK)
+                x, y = tie[net].x, vss.center().y
+                _box(layout, cell, "Metal2", x - 100, y, x + 100, stub[net].bottom + TRACK)
                 via_stack(layout, cell, db.Point(x, y), "Metal1", "Metal2", columns=1, route=ROUTE)
             continue
 
-        # Terminal stacks: A at its stub's foot, B at its head. Their lone
-        # Metal3 and Metal4 pads are lengthened to the least area, away from
-        # each other, and each stub is filled out to its stack's pad width
-        # only on its own half, to keep the coupling between A and B low.
-        a, b = unit_frame.tie["A"] + at, unit_frame.tie["B"] + at
-        via_stack(layout, cell, a, "Metal2", "Metal4", columns=1, route=ROUTE)
+        # Terminal stacks: A at its stub's foot up to the Metal3 strap, B at
+        # its head up to the Metal5 strap. B's lone Metal3 and Metal4 pads are
+        # lengthened upwards to the least area, away from A, and each stub is
+        # filled out to its stack's pad width only on its own half, to keep
+        # the coupling between A and B low.
+        a, b = tie["A"], tie["B"]
+        via_stack(layout, cell, a, "Metal2", "Metal3", columns=1, route=ROUTE)
         via_stack(layout, cell, b, "Metal2", "Metal5", columns=1, route=ROUTE)
-        stub_a, stub_b = unit_frame.stub["A"].moved(at), unit_frame.stub["B"].moved(at)
-        _box(layout, cell, "Metal2", a.x - HALF_PAD, stub_a.bottom, a.x + HALF_PAD, stub_a.center().y)
-        _box(layout, cell, "Metal2", b.x - HALF_PAD, stub_b.center().y, b.x + HALF_PAD, stub_b.top)
-        _box(layout, cell, "Metal3", a.x - HALF_PAD, a.y - TRACK // 2, a.x + HALF_PAD, a.y - TRACK // 2 + PAD_LENGTH)
-        _box(layout, cell, "Metal3", b.x - HALF_PAD, b.y + TRACK // 2 - PAD_LENGTH, b.x + HALF_PAD, b.y + TRACK // 2)
-        _box(layout, cell, "Metal4", b.x - HALF_PAD, b.y - TRACK // 2, b.x + HALF_PAD, b.y - TRACK // 2 + PAD_LENGTH)
+        _box(layout, cell, "Metal2", a.x - HALF_PAD, stub["A"].bottom, a.x + HALF_PAD, stub["A"].center().y)
+        _box(layout, cell, "Metal2", b.x - HALF_PAD, stub["B"].center().y, b.x + HALF_PAD, stub["B"].top)
+        for metal in ("Metal3", "Metal4"):
+            _box(layout, cell, metal, b.x - HALF_PAD, b.y - TRACK // 2, b.x + HALF_PAD, b.y - TRACK // 2 + PAD_LENGTH)
 
         # gate jogs, each lengthened toward its own unit to the least area
         for net, band in (("C", site.row - 1), ("CB", site.row)):
-            gate = unit_frame.gate[net] + at
+            gate = trans * unit_frame.gate[net]
             y = track_y(band, (net, site.bit))
             via_stack(layout, cell, gate, "Metal1", "Metal2", columns=1, route=ROUTE)
             low, high = min(gate.y, y) - TRACK // 2, max(gate.y, y) + TRACK // 2
@@ -229,14 +240,14 @@ def draw_bank(layout, name, unit, placement, lines):
     # terminal straps and buses
     bus_x = {"A": bar_x["VDD"] - BAR // 2 - SIDE_GAP - BUS // 2}
     bus_x["B"] = bus_x["A"] - BUS - SIDE_GAP
-    strap = {"A": ("Metal4", unit_frame.tie["A"].y - TRACK // 2 - TRACK,
+    strap = {"A": ("Metal3", unit_frame.tie["A"].y - TRACK // 2,
                    unit_frame.tie["B"].y - TRACK // 2 - SPACE_WIDE),
              "B": ("Metal5", unit_frame.tie["B"].y - TRACK // 2,
                    unit_frame.tie["B"].y - TRACK // 2 + B_STRAP)}
     active = [row for row in range(rows) if bits_in[row]]
     for net, (metal, low, high) in strap.items():
-        right = max(s.column for s in placement.sites if s.bit is not None) * pitch_x \
-            + unit_frame.tie[net].x + HALF_PAD
+        right = max((placed(s) * unit_frame.tie[net]).x
+                    for s in placement.sites if s.bit is not None) + HALF_PAD
         for row in active:
             _box(layout, cell, metal, bus_x[net] - BUS // 2, row * pitch_y + low, right, row * pitch_y + high)
         _box(layout, cell, metal, bus_x[net] - BUS // 2, active[0] * pitch_y + low,

@@ -127,13 +127,20 @@ def well_tap(layout, parent, centre, height=900):
     return activ
 
 
-def tap_strip(layout, parent, box):
-    """Draw an n+ tap strip over BOX with a row of contacts and Metal1 along it."""
+def tap_strip(layout, parent, box, centred=False):
+    """Draw an n+ tap strip over BOX with a row of contacts and Metal1 along it.
+
+    CENTRED puts the contact row about the strip's middle, so that the strip
+    and its mirror image have their contacts in the same places.
+    """
     if box.height() < 300:
         raise ValueError("tap strip too narrow for a contact")
     parent.shapes(kit.layer(layout, "Activ")).insert(box)
     y = box.center().y
     x = box.left + 120
+    if centred:
+        count = max(0, (box.width() - 240 - 160) // 340 + 1)
+        x = kit.snap(box.center().x - ((count - 1) * 340 + 160) / 2)
     contacts = 0
     while x + 160 <= box.right - 120:
         parent.shapes(kit.layer(layout, "Cont")).insert(db.Box(x, y - 80, x + 160, y + 80))

@@ -88,7 +88,7 @@ def tgate(layout, name, wn=0.3, wp=0.6, l=0.13, route="pcell"):
     left, right = box.left - kit.RULES["nwell_enc_ntap"], box.right + kit.RULES["nwell_enc_ntap"]
     taps = {"VSS": heads["C"] - STRAP // 2 - TAP_GAP, "VDD": heads["CB"] + STRAP // 2 + TAP_GAP}
     for net, y in taps.items():
-        strip = tap_strip(layout, cell, db.Box(left, y - TAP // 2, right, y + TAP // 2))
+        strip = tap_strip(layout, cell, db.Box(left, y - TAP // 2, right, y + TAP // 2), centred=True)
         if net == "VSS":
             implant = kit.RULES["psd_enc_ptap"]
             cell.shapes(kit.layer(layout, "pSD")).insert(strip.enlarged(implant, implant))
