@@ -5,19 +5,19 @@
 
 import argparse
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+from bench import PORTS, VDD, code_sources, run
+
 ROOT    = Path(__file__).resolve().parents[2]
 RUNS    = ROOT / "build" / "study" / "feedthrough"
 NETLIST = {"flat": ROOT / "build" / "extracted" / "dca8.spice",
            "merged": ROOT / "build" / "extracted" / "dca8.merged.spice"}
 CODES   = (0, 1, 16, 64, 128, 255)
-VDD     = 1.2
 PERIOD  = 1 / 3993.6e6
 EDGE    = 20e-12
 PERIODS = 12        # the last four are measured
@@ -47,37 +47,23 @@ quit
 """
 
 
-def code_sources(code):
-    lines = []
-    for bit in range(8):
-        on = (code >> bit) & 1
-        lines.append(f"Vc{bit}  c{bit}  0 {VDD if on else 0}")
-        lines.append(f"Vcb{bit} cb{bit} 0 {0 if on else VDD}")
-    return "\n".join(lines)
-
-
 def simulate(label, code):
     folder = RUNS / f"{label}_{code}"
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    (folder / ".spiceinit").write_text(spiceinit.read_text())
-    ports = " ".join([f"c{bit}" for bit in range(8)] + [f"cb{bit}" for bit in range(8)]
-                     + ["lp", "ln", "outp", "outn", "vdd", "0"])
-    (folder / "deck.sp").write_text(DECK.format(
-        code=code, label=label, netlist=NETLIST[label], vdd=VDD, edge=EDGE,
-        width=PERIOD / 2 - EDGE, period=PERIOD, codes=code_sources(code), pad=PAD,
-        ports=ports, stop=PERIODS * PERIOD))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    run(folder, DECK.format(code=code, label=label, netlist=NETLIST[label], vdd=VDD, edge=EDGE,
+                            width=PERIOD / 2 - EDGE, period=PERIOD, codes=code_sources(code), pad=PAD,
+                            ports=PORTS, stop=PERIODS * PERIOD))
     table = folder / "out.txt"
-    if result.returncode != 0 or not table.is_file():
-        raise SystemExit(f"ngspice failed in {folder}, see ngspice.log")
+    if not table.is_file():
+        raise SystemExit(f"{table} was not written, see ngspice.log")
     data = np.loadtxt(table)
     if data.ndim != 2 or data.shape[1] != 2 or len(data) < 100:
         raise SystemExit(f"{table}: no waveform")
-    last = data[data[:, 0] >= (PERIODS - 4) * PERIOD, 1]
-    return last.max() - last.min()
+    # peak to peak and the carrier's amplitude over the last four periods
+    start = (PERIODS - 4) * PERIOD
+    time = np.linspace(start, PERIODS * PERIOD, 4 * 400, endpoint=False)
+    value = np.interp(time, data[:, 0], data[:, 1])
+    carrier = 2 * abs(np.mean(value * np.exp(-2j * np.pi * time / PERIOD)))
+    return value.max() - value.min(), carrier
 
 
 def main(argv=None):
@@ -89,12 +75,13 @@ def main(argv=None):
     jobs = [(label, code) for code in CODES for label in NETLIST]
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
         swings = dict(zip(jobs, pool.map(lambda job: simulate(*job), jobs)))
-    peak = swings[("flat", 255)]
-    print("| code | flat Vpp (V) | merged Vpp (V) | flat of code 255 (%) |")
-    print("|------|--------------|----------------|----------------------|")
+    peak = swings[("flat", 255)][1]
+    print("| code | flat Vpp (V) | merged Vpp (V) | flat carrier (V) | merged carrier (V) | of code 255 (%) |")
+    print("|------|--------------|----------------|------------------|--------------------|-----------------|")
     for code in CODES:
-        flat, merged = swings[("flat", code)], swings[("merged", code)]
-        print(f"| {code:4d} | {flat:12.4f} | {merged:14.4f} | {100 * flat / peak:20.1f} |")
+        (flat, flat_carrier), (merged, merged_carrier) = swings[("flat", code)], swings[("merged", code)]
+        print(f"| {code:4d} | {flat:12.4f} | {merged:14.4f} | {flat_carrier:16.4f} | {merged_carrier:18.4f} "
+              f"| {100 * flat_carrier / peak:15.1f} |")
     return 0
 
 

@@ -6,17 +6,17 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from bench import PORTS, VDD, code_sources, run
 
 ROOT   = Path(__file__).resolve().parents[2]
 RUNS   = ROOT / "build" / "study" / "merge_check"
 FLAT   = ROOT / "build" / "extracted" / "dca8.spice"
 MERGED = ROOT / "build" / "extracted" / "dca8.merged.spice"
 CODES  = (1, 15, 16, 127, 128, 255)
-VDD    = 1.2
 LOAD   = 100.0      # ohm, the two 50 ohm pads in series
 LIMIT  = 0.5        # percent
 
@@ -40,35 +40,13 @@ quit
 """
 
 
-def code_sources(code):
-    lines = []
-    for bit in range(8):
-        on = (code >> bit) & 1
-        lines.append(f"Vc{bit}  c{bit}  0 {VDD if on else 0}")
-        lines.append(f"Vcb{bit} cb{bit} 0 {0 if on else VDD}")
-    return "\n".join(lines)
-
-
-def ports():
-    return " ".join([f"c{bit}" for bit in range(8)] + [f"cb{bit}" for bit in range(8)]
-                    + ["lp", "ln", "outp", "outn", "vdd", "0"])
-
-
 def simulate(label, netlist, code):
     folder = RUNS / f"{label}_{code}"
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    (folder / ".spiceinit").write_text(spiceinit.read_text())
-    (folder / "deck.sp").write_text(DECK.format(code=code, label=label, netlist=netlist, vdd=VDD,
-                                                codes=code_sources(code), load=LOAD, ports=ports()))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SystemExit(f"ngspice failed in {folder}, see ngspice.log")
+    output = run(folder, DECK.format(code=code, label=label, netlist=netlist, vdd=VDD,
+                                     codes=code_sources(code), load=LOAD, ports=PORTS))
     values = {}
     for name in ("i(vlp)", "v(outp)", "v(outn)"):
-        match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", result.stdout, re.M | re.I)
+        match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.M | re.I)
         if match is None:
             raise SystemExit(f"no {name} in {folder}/ngspice.log")
         values[name] = float(match.group(1))
