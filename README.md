@@ -109,8 +109,9 @@ ranges (signoff/crossings.toml), outside CI; its table is in
 doc/carrier_study.rst, section 13.5. The DCA's banks are tiled by the array
 compiler (mastro/compiler/) from the unit transmission gate, each bit's units
 spread about the bank's centre inside a ring of dummies; doc/compiler.rst
-describes the compiler, the banks and their checks. The cells that signoff
-judges are listed in the following table.
+describes the compiler, the banks and their checks. `make dca-pex` extracts
+dca8 and merges each bit's units, for the studies under study/compiler/. The
+cells that signoff judges are listed in the following table.
 
 | cell         | content                                                  |
 |--------------|----------------------------------------------------------|
