@@ -209,7 +209,10 @@ aefed6c are given in the following table.
      - 9.660228
      - 0.000000
 
-The limit is 0.5 %. At code 255 the current gives 12.1 ohm a bank, or 3.09 kohm
+The limit is 0.5 %. The merge holds for the corners only. In the kit's
+mismatch library a device's width and length offsets are not divided by m, so
+a merged bit would draw one offset for all its units, and a mismatch run needs
+the flat netlist or a merge that keeps the units apart. At code 255 the current gives 12.1 ohm a bank, or 3.09 kohm
 a unit, with its PMOS (bank P) or NMOS (bank N) fully on and under 0.13 V
 across it. That is a sixth of the 19 kohm measured at mid-rail with both
 devices weak (doc/primitives.rst, section 5).
