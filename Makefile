@@ -8,11 +8,13 @@ VENV    ?= $(CURDIR)/.venv
 PYTHON  := $(VENV)/bin/python
 READY   := $(VENV)/ready
 CELLS   := uwb_synth carrier carrier_bias quad_ring phase_buffer doubler chain leg \
-           dca4 dca6 dca8 bank4 bank6 bank8 tgate_unit
+           code_buffers_left code_buffers_right dca4 dca6 dca8 bank4 bank6 bank8 tgate_unit
 SOURCES := $(shell find mastro schematic -name '*.py' -o -name '*.spice' -o -name '*.j2')
 
 EXTRACTED := build/extracted/carrier.spice
 MERGED    := build/extracted/carrier.merged.spice
+TOP       := build/extracted/uwb_synth.spice
+TOP_MERGED := build/extracted/uwb_synth.merged.spice
 
 .PHONY: all layouts netlists gallery pex dca-pex codes test rules signoff check crossings clean distclean
 
@@ -78,14 +80,16 @@ build/gallery.stamp: $(SOURCES) $(READY)
 build/netlist/%.spice:
 	cat $^ > $@
 
-# the carrier's extraction with its parallel fingers merged, for the benches
+# the carrier's and the whole top's extractions with their parallel fingers
+# and bank units merged, for the benches
 pex: netlists
-	$(SIGNOFF) extract -D merged= signoff/uwb_synth.toml carrier
+	$(SIGNOFF) extract -D merged= -D top_merged= signoff/uwb_synth.toml carrier uwb_synth
 	$(PYTHON) -m mastro.pex $(EXTRACTED) $(MERGED)
+	$(PYTHON) -m mastro.pex $(TOP) $(TOP_MERGED)
 
 # dca8's extraction with each bit's units merged, for the merge check
 dca-pex: netlists
-	$(SIGNOFF) extract -D merged= signoff/uwb_synth.toml dca8
+	$(SIGNOFF) extract -D merged= -D top_merged= signoff/uwb_synth.toml dca8
 	$(PYTHON) -m mastro.pex build/extracted/dca8.spice build/extracted/dca8.merged.spice
 
 # envelope codes, regenerated only by hand

@@ -7,8 +7,9 @@ import pathlib
 import sys
 
 from mastro import kit, netlist
-from mastro.blocks.carrier import cells_under, uwb_synth
+from mastro.blocks.carrier import cells_under
 from mastro.blocks.dca import dca, unit_cell
+from mastro.blocks.synth import BITS, uwb_synth
 
 DCA_SIZES = (4, 6, 8)
 
@@ -20,10 +21,11 @@ def build(out, schematic):
     (net_dir / "cells").mkdir(parents=True, exist_ok=True)
 
     layout = kit.new_layout()
-    cells = cells_under(uwb_synth(layout, schematic))
     unit = unit_cell(layout, schematic)
+    banks = {bits: dca(layout, unit, bits) for bits in DCA_SIZES}
+    cells = cells_under(uwb_synth(layout, schematic, banks[BITS]))
     for bits in DCA_SIZES:
-        cells += [c for c in cells_under(dca(layout, unit, bits)) if c.name not in {k.name for k in cells}]
+        cells += [c for c in cells_under(banks[bits]) if c.name not in {k.name for k in cells}]
 
     sources = {p.stem: p for p in pathlib.Path(schematic).glob("*.spice")}
     for cell in cells:

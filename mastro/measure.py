@@ -379,3 +379,41 @@ def lost_top(points):
 
     top = max((point for point in points if point[2]), key=lambda point: point[1])
     return sum(1 for point in lost if point[0] > top[0])
+
+
+# ----------------------------------------------------------------------------
+# Line skew
+# ----------------------------------------------------------------------------
+
+def line_skew(t, lines, level, t_from, t_to):
+    """Crossing time of LEVEL for every waveform in LINES between T_FROM and T_TO,
+    either direction, as ({name: seconds}, latest minus earliest)."""
+    try:
+        level, t_from, t_to = float(level), float(t_from), float(t_to)
+    except (TypeError, ValueError):
+        raise MeasureError("level and window must be numbers") from None
+    if not all(math.isfinite(value) for value in (level, t_from, t_to)):
+        raise MeasureError("level or window holds NaN or inf")
+    if not t_to > t_from:
+        raise MeasureError(f"window {t_from:g} s to {t_to:g} s is empty")
+    if not lines:
+        raise MeasureError("no lines given")
+
+    times = {}
+    for name, v in lines.items():
+        try:
+            t_line, v_line = _waveform(t, v)
+        except MeasureError as problem:
+            raise MeasureError(f"{name}: {problem}") from None
+        found = np.concatenate([crossings(t_line, v_line, level, rising=True),
+                                crossings(t_line, v_line, level, rising=False)])
+        found = np.sort(found[(found >= t_from) & (found <= t_to)])
+        if found.size == 0:
+            raise MeasureError(f"{name} does not cross {level:g} V between "
+                               f"{t_from:g} s and {t_to:g} s")
+        if found.size > 1:
+            raise MeasureError(f"{name} crosses {level:g} V {found.size} times between "
+                               f"{t_from:g} s and {t_to:g} s (glitch)")
+        times[name] = float(found[0])
+
+    return times, max(times.values()) - min(times.values())

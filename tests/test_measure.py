@@ -540,3 +540,89 @@ def test_bad_waveform_fails(measure, garble):
     MEASURES[measure](t, v)
     with pytest.raises(MeasureError):
         MEASURES[measure](*garble(t, v))
+
+
+# ----------------------------------------------------------------------------
+# Line skew
+# ----------------------------------------------------------------------------
+
+from mastro.measure import line_skew  # noqa: E402
+
+LINE_TIME = np.arange(0.0, 1e-9, 1e-12)
+
+
+def edge(start, stop, rising=True, vdd=1.2):
+    """A straight ramp between the rails from START to STOP on LINE_TIME."""
+    low, high = (0.0, vdd) if rising else (vdd, 0.0)
+    return np.interp(LINE_TIME, [start, stop], [low, high])
+
+
+@pytest.mark.parametrize("order", ["earliest first", "earliest last"])
+def test_line_skew_unequal_edges_either_order(order):
+    lines = {"C0": edge(100e-12, 140e-12), "CB0": edge(110e-12, 170e-12, rising=False)}
+    if order == "earliest last":
+        lines = dict(reversed(list(lines.items())))
+    times, skew = line_skew(LINE_TIME, lines, 0.6, 50e-12, 500e-12)
+    assert times["C0"] == pytest.approx(120e-12)
+    assert times["CB0"] == pytest.approx(140e-12)
+    assert skew == pytest.approx(20e-12)
+
+
+def test_line_skew_known_value():
+    # C7 crosses mid-rail at 200 + 80 / 2 = 240 ps and CB7 at 215 + 30 / 2 =
+    # 230 ps. C3 stops at 0.96 V, so it reaches 0.6 V after 0.6 / 0.96 of its
+    # 80 ps ramp, at 250 ps, and the skew is 250 - 230 = 20 ps.
+    lines = {"C7": edge(200e-12, 280e-12), "CB7": edge(215e-12, 245e-12, rising=False),
+             "C3": edge(200e-12, 280e-12, vdd=0.96)}
+    times, skew = line_skew(LINE_TIME, lines, 0.6, 100e-12, 900e-12)
+    assert times == pytest.approx({"C7": 240e-12, "CB7": 230e-12, "C3": 250e-12})
+    assert skew == pytest.approx(20e-12)
+
+
+def test_line_skew_window_edge():
+    lines = {"C0": edge(100e-12, 140e-12), "C1": edge(300e-12, 340e-12)}
+    _, skew = line_skew(LINE_TIME, lines, 0.6, 50e-12, 321e-12)
+    assert skew == pytest.approx(200e-12)
+    with pytest.raises(MeasureError, match="C1 does not cross"):
+        line_skew(LINE_TIME, lines, 0.6, 50e-12, 319e-12)
+
+
+def test_line_skew_missing_line():
+    lines = {"C0": edge(100e-12, 140e-12), "C1": np.zeros_like(LINE_TIME)}
+    with pytest.raises(MeasureError, match="C1 does not cross"):
+        line_skew(LINE_TIME, lines, 0.6, 0.0, 900e-12)
+
+
+def test_line_skew_glitch():
+    glitch = np.interp(LINE_TIME, [100e-12, 120e-12, 140e-12, 160e-12, 180e-12],
+                       [0.0, 0.7, 0.5, 0.7, 1.2])
+    lines = {"C0": edge(100e-12, 140e-12), "C1": glitch}
+    with pytest.raises(MeasureError, match="C1 crosses 0.6 V 3 times"):
+        line_skew(LINE_TIME, lines, 0.6, 0.0, 900e-12)
+
+
+def test_line_skew_no_lines():
+    with pytest.raises(MeasureError, match="no lines"):
+        line_skew(LINE_TIME, {}, 0.6, 0.0, 900e-12)
+
+
+def test_line_skew_empty_window():
+    with pytest.raises(MeasureError, match="empty"):
+        line_skew(LINE_TIME, {"C0": edge(100e-12, 140e-12)}, 0.6, 500e-12, 500e-12)
+
+
+def _short_line(t, v):
+    return t, v[:-1]
+
+
+@pytest.mark.parametrize("garble, message", [(_missing, "C1: waveform missing"),
+                                             (_nan, "C1: waveform holds NaN"),
+                                             (_time_backwards, "time not strictly increasing"),
+                                             (_short_line, "C1: time and value")],
+                         ids=["missing", "nan", "time_backwards", "short_line"])
+def test_line_skew_garbled_line(garble, message):
+    good = edge(100e-12, 140e-12)
+    line_skew(LINE_TIME, {"C0": good, "C1": good}, 0.6, 0.0, 900e-12)
+    t, bad = garble(LINE_TIME, edge(120e-12, 160e-12))
+    with pytest.raises(MeasureError, match=message):
+        line_skew(t, {"C0": good, "C1": bad}, 0.6, 0.0, 900e-12)

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from mastro import kit
 from mastro.blocks.pair import QUIET, Part, pair_block
-from mastro.cell import Cell, Instance, Intent, Pin
+from mastro.cell import Cell, Intent, Pin
 from mastro.netlist import read_leaf
 from mastro.primitives.delay_cell import STAGE_ORDER
 from mastro.primitives.via_stack import via_stack
@@ -237,19 +237,6 @@ def carrier(layout, schematic):
 
     cell = Cell(name="carrier", kcell=top, pins=pins, intent=intent, leaf=True)
     cell.subcells = list(blocks.values())
-    return cell
-
-
-def uwb_synth(layout, schematic):
-    """The top cell, which holds the carrier path until the banks join it."""
-    path = carrier(layout, schematic)
-    top = layout.create_cell("uwb_synth")
-    top.insert(db.CellInstArray(path.kcell.cell_index(), db.Trans()))
-    pins = [Pin(pin.name, pin.layer, pin.box) for pin in path.pins]
-    intent = Intent(ports=list(path.intent.ports),
-                    instances=[Instance("XCARRIER", "carrier", list(path.intent.ports))])
-    cell = Cell(name="uwb_synth", kcell=top, pins=pins, intent=intent)
-    cell.subcells = [path]
     return cell
 
 

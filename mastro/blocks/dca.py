@@ -22,6 +22,7 @@ BAR_STEP  = 410     # code bars above the banks
 BAR_RISE  = 1000
 SUPPLY    = 600     # supply join width
 PIN       = 400
+STUB_RISE = 600     # trunk stubs past the last bar
 
 
 def unit_cell(layout, schematic):
@@ -55,9 +56,11 @@ def dca(layout, unit, bits):
     def pin(trans, name):
         return bank.pin(name).box.transformed(trans)
 
-    # code bars
+    # code bars, nested so that bank P's trunks run on past the bars above
+    # their own to pins in one row at the top
     lines = line_names(bits)
     rise = max(pin(left_trans, line).top for line in lines) + BAR_RISE
+    stub_top = rise + len(lines) * BAR_STEP + STUB_RISE
     metal4, metal5 = kit.layer(layout, "Metal4"), kit.layer(layout, "Metal5")
     pins = []
     for k, line in enumerate(lines):
@@ -66,13 +69,13 @@ def dca(layout, unit, bits):
         for trans in (left_trans, right_trans):
             trunk = pin(trans, line)
             x = trunk.center().x
-            top.shapes(metal4).insert(db.Box(x - 100, trunk.top - 100, x + 100, y + 100))
+            end = stub_top if trans is left_trans else y + 100
+            top.shapes(metal4).insert(db.Box(x - 100, trunk.top - 100, x + 100, end))
             via_stack(layout, top, db.Point(x, y), "Metal4", "Metal5", columns=1, route="own")
             ends.append(x)
         left, right = min(ends), max(ends)
         top.shapes(metal5).insert(db.Box(left - 145, y - 100, right + 145, y + 100))
-        middle = kit.snap((left + right) / 2)
-        pins.append(Pin(line, "Metal5", db.Box(middle - 100, y - 100, middle + 100, y + 100)))
+        pins.append(Pin(line, "Metal4", db.Box(left - 100, stub_top - PIN, left + 100, stub_top)))
 
     # supplies joined below the banks
     metal3 = kit.layer(layout, "Metal3")

@@ -1,0 +1,186 @@
+#!/usr/bin/env python3
+# ============================================================================
+# rc.py                             K=5 pulse on the RC and C extractions
+# ============================================================================
+
+import argparse
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "study" / "compiler"))
+
+from bench import run  # noqa: E402
+from mastro import spectrum  # noqa: E402
+from mastro.measure import crossings, read_table  # noqa: E402
+
+FOLDER  = ROOT / "build" / "study" / "top" / "rc"
+RC      = FOLDER / "uwb_synth.rc.spice"
+MERGED  = ROOT / "build" / "extracted" / "uwb_synth.merged.spice"
+CHANNEL = 3993.6e6
+PERIOD  = 1 / CHANNEL
+VDD     = 1.2
+ENABLE  = 0.2e-9
+FIRST   = 4.0e-9        # first code, as the curve bench
+EDGE    = 50e-12
+TAIL    = 1.2e-9        # after EN falls
+BITS    = 8
+PORTS   = "vdd 0 en vctrl " + " ".join(f"code{bit}" for bit in reversed(range(BITS))) + " outp outn"
+
+# The two runs may differ by this much before the benches must keep the
+# extracted resistance (architecture, section 5).
+LIMITS = {"vpp_v": 0.02, "energy_pj": 0.02, "carrier_ghz": 0.02}
+REJECTION_DB = 0.3
+
+CONFIG = """include = "signoff/uwb_synth.limits.toml"
+
+[library]
+cells     = ["uwb_synth"]
+layout    = "build/gds/{cell}.gds"
+schematic = "build/netlist/{cell}.spice"
+
+[[cell]]
+name       = "uwb_synth"
+ports      = "VDD VSS EN VCTRL CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 OUTP OUTN"
+parasitics = "rc"
+"""
+
+# The sequencer here is timed once from ideal sources, the stand-in method,
+# which is acceptable in a study.
+DECK = """* K=5 pulse on the {label} extraction
+.lib cornerMOSlv.lib mos_tt
+.include {netlist}
+.temp 27
+
+Vdd   vdd   0 {vdd}
+Ven   en    0 pwl(0 0 {enable} 0 {enable_end} {vdd} {fall} {vdd} {fall_end} 0)
+Vctrl vctrl 0 {vctrl}
+{codes}
+Xdut {ports} uwb_synth
+
+RLP   outp  mid   50
+RLN   mid   outn  50
+CPP   outp  0     150f
+CPN   outn  0     150f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2p {stop} 0 5p
+wrdata pulse.data v(outp) v(outn) v(xdut.lp) v(xdut.ln) i(vdd)
+quit
+.endc
+.end
+"""
+
+
+def table_codes():
+    table = tomllib.loads((ROOT / "benches" / "codes.toml").read_text())["k5"]
+    return table["codes"], table["d"]
+
+
+def vctrl():
+    curve = ROOT / "benches" / "dca_curve.toml"
+    if not curve.exists():
+        raise SystemExit("benches/dca_curve.toml is missing; its tt trim sets VCTRL")
+    return tomllib.loads(curve.read_text())["tt"]["vctrl_v"]
+
+
+def sources(codes, d):
+    """CODE pins through the K samples from FIRST, each D periods, then 0."""
+    times = [FIRST + k * d * PERIOD for k in range(len(codes) + 1)]
+    sequence = list(codes) + [0]
+    lines = []
+    for bit in reversed(range(BITS)):
+        level = 0
+        points = ["0 0"]
+        for time, code in zip(times, sequence):
+            new = code >> bit & 1
+            if new != level:
+                points += [f"{time:.6e} {VDD * level:g}", f"{time + EDGE:.6e} {VDD * new:g}"]
+                level = new
+        lines.append(f"Vcode{bit} code{bit} 0 pwl({' '.join(points)})")
+    return "\n".join(lines), times[-1]
+
+
+def extract():
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    config = FOLDER / "rc.toml"
+    config.write_text(CONFIG)
+    subprocess.run(["signoff", "extract", str(config.relative_to(ROOT)), "uwb_synth"], cwd=ROOT, check=True)
+    shutil.copy(ROOT / "build" / "extracted" / "uwb_synth.spice", RC)
+    # the C-only extraction and its merge, which that extraction replaced
+    subprocess.run(["make", "--no-print-directory", "pex"], cwd=ROOT, check=True)
+
+
+def simulate(label, netlist, codes, d, control):
+    code_lines, last = sources(codes, d)
+    fall = last + PERIOD
+    deck = DECK.format(label=label, netlist=netlist, vdd=VDD, enable=ENABLE, enable_end=ENABLE + 20e-12,
+                       fall=fall, fall_end=fall + 20e-12, vctrl=control, codes=code_lines, ports=PORTS,
+                       stop=fall + TAIL)
+    run(FOLDER / label, deck)
+    table = read_table(FOLDER / label / "pulse.data", ("v(outp)", "v(outn)", "i(vdd)"))
+    t = table["time"]
+    out = table["v(outp)"] - table["v(outn)"]
+
+    # the pulse from its first code to EN's fall, so that the carrier let
+    # through at code 0 before it stays out of both runs alike
+    window = (t >= FIRST - PERIOD) & (t <= fall + PERIOD)
+    figures = spectrum.measure(t[window], out[window], CHANNEL, len(codes), d)
+    held = [x for x in crossings(t, out, 0.0, rising=True) if FIRST + PERIOD <= x <= last - PERIOD]
+    # energy from 0.5 ns before EN rises (the run's start, with EN low) to
+    # 1 ns after it falls
+    span = t <= fall + 1e-9
+    energy = np.trapezoid(VDD * -table["i(vdd)"][span], t[span])
+    return {
+        "vpp_v": spectrum.vpp_diff(t[window], out[window]),
+        "energy_pj": energy * 1e12,
+        "carrier_ghz": (len(held) - 1) / (held[-1] - held[0]) / 1e9,
+        "rejection_db": figures["rejection_db"],
+        "faults": figures["faults"],
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="K=5 pulse at tt on signoff's RC extraction "
+                                                 "against the merged C-only one")
+    parser.add_argument("--no-extract", action="store_true", help="reuse the last RC extraction")
+    args = parser.parse_args(argv)
+    if not args.no_extract or not RC.exists():
+        extract()
+    codes, d = table_codes()
+    control = vctrl()
+    with ThreadPoolExecutor(2) as pool:
+        jobs = {label: pool.submit(simulate, label, netlist, codes, d, control)
+                for label, netlist in (("c", MERGED), ("rc", RC))}
+        results = {label: job.result() for label, job in jobs.items()}
+
+    moved = False
+    print(f"K=5 codes {codes}, VCTRL {control:.4f} V, tt")
+    print(f"{'figure':14s} {'C only':>10s} {'RC':>10s} {'change':>10s} {'allowed':>8s}")
+    for name, share in LIMITS.items():
+        c, rc = results["c"][name], results["rc"][name]
+        change = rc / c - 1
+        moved |= abs(change) > share
+        print(f"{name:14s} {c:10.4f} {rc:10.4f} {change * 100:9.2f}% {share * 100:7.1f}%")
+    c, rc = results["c"]["rejection_db"], results["rc"]["rejection_db"]
+    moved |= abs(rc - c) > REJECTION_DB
+    print(f"{'rejection_db':14s} {c:10.3f} {rc:10.3f} {rc - c:8.3f} dB {REJECTION_DB:6.1f} dB")
+    for label in ("c", "rc"):
+        for fault in results[label]["faults"]:
+            print(f"# {label}: {fault}")
+    print("the resistance moves a figure past its allowance" if moved else "no figure moves past its allowance")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
