@@ -17,6 +17,12 @@ CURVE_CODES = (0, 1, 2, 3, 4, 6, 7, 8, 12, 15, 16, 24, 31, 32, 48, 63, 64, 96, 1
 CORNERS     = ("tt", "ss_hot", "ff_cold")
 CODE_MAX    = envelope.CODE_MAX
 THIN_DB     = 0.5           # a predicted catch this close to the row counts as a miss
+
+# The carrier that the open banks let through outweighs the first units'
+# conduction, and their sum can dip over the lowest codes before it rises
+# (down to code 4 at ss_hot). The envelope's codes lie far above, so the
+# curve must rise at every listed step from this code on.
+RISING_FROM = 8
 STEP        = 1e-12         # time step of the ideal pulse
 SILENCE     = 1e-9          # before and after the ideal pulse
 
@@ -78,6 +84,8 @@ class Curve:
         if missing:
             raise CurveError(f"missing code {', '.join(map(str, missing))}")
         for index in range(1, len(listed)):
+            if listed[index - 1] < RISING_FROM:
+                continue
             if measured[index] <= measured[index - 1]:
                 raise CurveError(f"not monotonic: {measured[index - 1]:g} V at code {listed[index - 1]}, "
                                  f"{measured[index]:g} V at code {listed[index]}")

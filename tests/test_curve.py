@@ -13,7 +13,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from mastro import curve, envelope, spectrum  # noqa: E402
-from mastro.curve import CURVE_CODES, Curve, CurveError, Prediction, faulted_levels, read  # noqa: E402
+from mastro.curve import RISING_FROM, CURVE_CODES, Curve, CurveError, Prediction, faulted_levels, read  # noqa: E402
 from mastro.envelope import Bridge, SampleHold  # noqa: E402
 
 CASES   = Path(__file__).parent / "cases"
@@ -262,10 +262,30 @@ def test_curve_smallest_rise_accepted():
     assert Curve(codes, vpp).vpp(128) > Curve(codes, vpp).vpp(127)
 
 
-def test_curve_code_zero_below_code_one_refused():
+def test_curve_dip_below_rising_from_accepted():
+    # the shape measured at ss_hot: the carrier let through at code 0 above
+    # the first codes, the least at code 4, rising again by code 8
     codes, vpp = ss_hot()
-    vpp[0] = vpp[1]
-    with pytest.raises(CurveError, match="at code 0.*at code 1"):
+    low = [code for code in codes if code <= RISING_FROM]
+    base = 0.8 * vpp[codes.index(12)]
+    for k, code in enumerate(low):
+        vpp[k] = base * (1 - 0.01 * min(code, 4) + 0.005 * max(code - 4, 0))
+    assert codes[low.index(4)] == 4
+    assert Curve(codes, vpp).vpp(0) > Curve(codes, vpp).vpp(4)
+
+
+def test_curve_flat_step_into_rising_from_accepted():
+    codes, vpp = ss_hot()
+    below = codes.index(RISING_FROM) - 1
+    vpp[below] = vpp[below + 1]
+    Curve(codes, vpp)
+
+
+def test_curve_flat_step_from_rising_from_refused():
+    codes, vpp = ss_hot()
+    at = codes.index(RISING_FROM)
+    vpp[at + 1] = vpp[at]
+    with pytest.raises(CurveError, match=f"not monotonic.*at code {RISING_FROM},"):
         Curve(codes, vpp)
 
 
