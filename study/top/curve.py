@@ -82,8 +82,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     revision = commit()
+    # signoff sim exits non-zero where a row is missed, and the table is
+    # wanted then too, so the runs' own logs decide below
     if not args.no_run:
-        subprocess.run(["signoff", "sim", CONFIG, BENCH], cwd=ROOT, check=True)
+        subprocess.run(["signoff", "sim", CONFIG, BENCH], cwd=ROOT)
 
     limits = tomllib.loads((ROOT / "signoff" / "uwb_synth.limits.toml").read_text())
     vdds = {corner["name"]: corner["vdd"] for corner in limits["corner"]}
