@@ -55,6 +55,11 @@ def curve(table, codes):
     return np.array(vpp), np.array(frequency)
 
 
+def falls(rising, vpp):
+    """Steps of the RISING code list at which the output VPP (code -> V) does not rise."""
+    return sum(1 for a, b in zip(rising, rising[1:]) if not vpp[b] > vpp[a])
+
+
 def skews(table, codes, level):
     """Spread of the switching lines' crossings of LEVEL at each code step."""
     t = table["time"]
@@ -77,17 +82,15 @@ def main():
     vpp, frequency = curve(table, codes)
     rising = sorted(set(codes))
     first = {code: vpp[codes.index(code)] for code in rising}
-    falls = sum(1 for a, b in zip(rising, rising[1:]) if not first[b] > first[a])
     repeat = abs(vpp[-1] / first[255] - 1)
 
     found = skews(table, codes, vdd / 2)
     worst = max(found)
 
     print(f"carrier_ghz = {np.median(frequency) / 1e9:.5f}")
-    print(f"carrier_spread_pct = {(frequency.max() / frequency.min() - 1) * 100:.4f}")
     for code in rising:
         print(f"vpp_c{code} = {first[code]:.5f}")
-    print(f"falls = {falls}")
+    print(f"falls = {falls(rising, first)}")
     print(f"repeat_pct = {repeat * 100:.4f}")
     print(f"skew_ps = {worst[0] * 1e12:.2f}")
     print(f"# worst skew at {worst[1]} -> {worst[2]}: {worst[3]} first, {worst[4]} last")
