@@ -585,6 +585,10 @@ def test_line_skew_window_edge():
     assert skew == pytest.approx(200e-12)
     with pytest.raises(MeasureError, match="C1 does not cross"):
         line_skew(LINE_TIME, lines, 0.6, 50e-12, 319e-12)
+    _, skew = line_skew(LINE_TIME, lines, 0.6, 119e-12, 500e-12)
+    assert skew == pytest.approx(200e-12)
+    with pytest.raises(MeasureError, match="C0 does not cross"):
+        line_skew(LINE_TIME, lines, 0.6, 121e-12, 500e-12)
 
 
 def test_line_skew_missing_line():

@@ -13,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import linprog
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
@@ -37,6 +38,8 @@ CORNERS = {
     "ff_cold": ("mos_ff", 1.32, -40),
 }
 
+# The closing 0 -> 255 -> 0 gives the round for the energy figure and the one
+# step on which every line moves the same way as its neighbours.
 BITS    = 8
 CODES   = (0, 127, 128, 255, 0, 1, 0, 255, 0)
 HOLD    = 1e-9
@@ -189,20 +192,19 @@ def measure(corner, folder):
     steps = []
     for step, (before, after) in enumerate(zip(CODES, CODES[1:]), 1):
         start, stop = step * HOLD, (step + 1) * HOLD
+        window = (time >= start) & (time <= stop)
         moving = [line for line in LINES if line_level(line, before) != line_level(line, after)]
         quiet = [line for line in LINES if line not in moving]
 
         times, skew = line_skew(time, {line: table[probes[line]] for line in moving},
                                 vdd / 2, start, stop)
         for line in quiet:
-            window = (time >= start) & (time <= stop)
             wave = table[probes[line]][window]
             if crossings(time[window], wave, vdd / 2, True).size or \
                     crossings(time[window], wave, vdd / 2, False).size:
                 raise MeasureError(f"{corner}: {line} holds at step {before} -> {after} "
                                    f"but crosses mid-rail")
 
-        window = (time >= start) & (time <= stop)
         energy = -vdd * np.trapezoid(table["i(vbuf)"][window], time[window])
         edge = start + EDGE / 2
         earliest = min(times, key=times.get)
@@ -262,15 +264,47 @@ def round_energy(steps):
     raise StudyError("the code sequence holds no 0 -> 255 -> 0 round")
 
 
+def trim_floor(steps):
+    """Least worst skew over the steps that one delay trim per line and direction could reach.
+
+    The trims are the unknowns of a linear program that holds every pair of
+    lines of every step within the skew, so what is left is the part that
+    changes with the code step.
+    """
+    edges = sorted({(line, line_level(line, step["after"]) > line_level(line, step["before"]))
+                    for step in steps for line in step["times"]})
+    index = {edge: k for k, edge in enumerate(edges)}
+    rows, bounds = [], []
+    for step in steps:
+        moving = [(index[(line, line_level(line, step["after"]) > line_level(line, step["before"]))], time)
+                  for line, time in step["times"].items()]
+        for first, early in moving:
+            for second, late in moving:
+                if first != second:
+                    row = np.zeros(len(edges) + 1)
+                    row[first], row[second], row[-1] = 1.0, -1.0, -1.0
+                    rows.append(row)
+                    bounds.append((late - early) * 1e12)
+    cost = np.zeros(len(edges) + 1)
+    cost[-1] = 1.0
+    limits = [(0.0, 0.0)] + [(None, None)] * (len(edges) - 1) + [(0.0, None)]
+    result = linprog(cost, A_ub=np.array(rows), b_ub=np.array(bounds), bounds=limits, method="highs")
+    if not result.success:
+        raise StudyError(f"trim floor: {result.message}")
+    return result.fun * 1e-12
+
+
 def print_summary(results):
-    print("Worst step at each corner, and the buffers' energy over 0 -> 255 -> 0\n")
-    head = ["corner", "skew ps", "step", "earliest", "latest", "round pJ"]
-    widths = [7, 7, 11, 8, 8, 8]
+    print("Worst step at each corner, the least that trims alone could reach, "
+          "and the buffers' energy over 0 -> 255 -> 0\n")
+    head = ["corner", "skew ps", "step", "earliest", "latest", "floor ps", "round pJ"]
+    widths = [7, 7, 11, 8, 8, 8, 8]
     rule = print_head(head, widths)
     for corner, steps in results.items():
         worst = max(steps, key=lambda step: step["skew"])
         print_row([corner, f"{worst['skew'] * 1e12:.1f}", f"{worst['before']}->{worst['after']}",
-                   worst["earliest"], worst["latest"], f"{round_energy(steps) * 1e12:.3f}"], widths)
+                   worst["earliest"], worst["latest"], f"{trim_floor(steps) * 1e12:.1f}",
+                   f"{round_energy(steps) * 1e12:.3f}"], widths)
     print(rule)
 
 
@@ -298,7 +332,10 @@ def main(argv=None):
         print_corner(corner, steps)
     if args.lines:
         print_lines(results)
-    print_summary(results)
+    try:
+        print_summary(results)
+    except StudyError as error:
+        raise SystemExit(f"buffers: {error}") from None
     return 0
 
 

@@ -75,6 +75,19 @@ def figures(path):
     return found
 
 
+def compare(carrier, top):
+    """Largest change of the range's ends and the channel point, and every figure's change."""
+    worst, rows = 0.0, []
+    for name in COMPARED:
+        if name not in carrier or name not in top:
+            raise SystemExit(f"{name} missing from a run")
+        change = top[name] / carrier[name] - 1
+        if name != "kvco_ghz_per_v":
+            worst = max(worst, abs(change))
+        rows.append((name, carrier[name], top[name], change))
+    return worst, rows
+
+
 def main():
     if sys.argv[1:] == ["post"]:
         return post()
@@ -87,15 +100,10 @@ def main():
 
     carrier = figures(ROOT / "build" / "signoff" / "uwb_synth.sim.tune" / "spec" / "tune" / "tt" / "post.log")
     top = figures(ROOT / "build" / "signoff" / "range.sim.tune_top" / "spec" / "tune_top" / "tt" / "post.log")
-    worst = 0.0
+    worst, rows = compare(carrier, top)
     print(f"{'figure':16s} {'carrier':>10s} {'top':>10s} {'change':>8s}")
-    for name in COMPARED:
-        if name not in carrier or name not in top:
-            raise SystemExit(f"{name} missing from a run")
-        change = top[name] / carrier[name] - 1
-        if name != "kvco_ghz_per_v":
-            worst = max(worst, abs(change))
-        print(f"{name:16s} {carrier[name]:10.4f} {top[name]:10.4f} {change * 100:7.2f}%")
+    for name, value, other, change in rows:
+        print(f"{name:16s} {value:10.4f} {other:10.4f} {change * 100:7.2f}%")
     verdict = "within" if worst <= LIMIT else "outside"
     print(f"range and channel point {verdict} {LIMIT:.0%} (worst {worst * 100:.2f} %)")
     return 0 if worst <= LIMIT else 1

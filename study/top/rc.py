@@ -111,6 +111,27 @@ def sources(codes, d):
     return "\n".join(lines), times[-1]
 
 
+def compare(c, rc):
+    """Whether any figure of the RC run moved past its allowance from the C-only run's."""
+    moved, rows = False, []
+    for name, share in LIMITS.items():
+        if not c[name] > 0:
+            raise ValueError(f"{name} of the C-only run is {c[name]}, no figure to compare with")
+        change = rc[name] / c[name] - 1
+        moved |= not abs(change) <= share
+        rows.append((name, c[name], rc[name], change * 100, share * 100))
+    change = rc["rejection_db"] - c["rejection_db"]
+    moved |= not abs(change) <= REJECTION_DB
+    rows.append(("rejection_db", c["rejection_db"], rc["rejection_db"], change, REJECTION_DB))
+    return moved, rows
+
+
+def energy_pj(t, current, vdd, stop):
+    """Supply energy up to STOP from a source current in ngspice's sense (negative while it delivers)."""
+    span = t <= stop
+    return float(np.trapezoid(vdd * -current[span], t[span])) * 1e12
+
+
 def extract():
     FOLDER.mkdir(parents=True, exist_ok=True)
     config = FOLDER / "rc.toml"
@@ -137,13 +158,11 @@ def simulate(label, netlist, codes, d, control):
     window = (t >= FIRST - PERIOD) & (t <= fall + PERIOD)
     figures = spectrum.measure(t[window], out[window], CHANNEL, len(codes), d)
     held = [x for x in crossings(t, out, 0.0, rising=True) if FIRST + PERIOD <= x <= last - PERIOD]
-    # energy from 0.5 ns before EN rises (the run's start, with EN low) to
-    # 1 ns after it falls
-    span = t <= fall + 1e-9
-    energy = np.trapezoid(VDD * -table["i(vdd)"][span], t[span])
+    # energy from the run's start, 0.2 ns before EN rises, to 1 ns after it falls
+    energy = energy_pj(t, table["i(vdd)"], VDD, fall + 1e-9)
     return {
         "vpp_v": spectrum.vpp_diff(t[window], out[window]),
-        "energy_pj": energy * 1e12,
+        "energy_pj": energy,
         "carrier_ghz": (len(held) - 1) / (held[-1] - held[0]) / 1e9,
         "rejection_db": figures["rejection_db"],
         "faults": figures["faults"],
@@ -164,17 +183,12 @@ def main(argv=None):
                 for label, netlist in (("c", MERGED), ("rc", RC))}
         results = {label: job.result() for label, job in jobs.items()}
 
-    moved = False
     print(f"K=5 codes {codes}, VCTRL {control:.4f} V, tt")
     print(f"{'figure':14s} {'C only':>10s} {'RC':>10s} {'change':>10s} {'allowed':>8s}")
-    for name, share in LIMITS.items():
-        c, rc = results["c"][name], results["rc"][name]
-        change = rc / c - 1
-        moved |= abs(change) > share
-        print(f"{name:14s} {c:10.4f} {rc:10.4f} {change * 100:9.2f}% {share * 100:7.1f}%")
-    c, rc = results["c"]["rejection_db"], results["rc"]["rejection_db"]
-    moved |= abs(rc - c) > REJECTION_DB
-    print(f"{'rejection_db':14s} {c:10.3f} {rc:10.3f} {rc - c:8.3f} dB {REJECTION_DB:6.1f} dB")
+    moved, rows = compare(results["c"], results["rc"])
+    for name, c, rc, change, allowed in rows:
+        unit = "dB" if name == "rejection_db" else "%"
+        print(f"{name:14s} {c:10.4f} {rc:10.4f} {change:9.3f}{unit:>2s} {allowed:6.1f}{unit:>2s}")
     for label in ("c", "rc"):
         for fault in results[label]["faults"]:
             print(f"# {label}: {fault}")

@@ -63,9 +63,7 @@ A stretch row gates nothing in CI, because signoff prints its figure and goes
 on. Until it is met, or shown out of reach by analysis and three recorded
 attempts, it still has a row of its own in signoff/pending
 (project:stretch:ROW) with its best figure and the run that made it, and no
-release is cut while the list holds a row. The leakage and area rows stay
-there too while the banks and code buffers are missing from the top, because
-their figures are those of the carrier alone.
+release is cut while the list holds a row.
 
 ## 3  Layout
 
@@ -79,6 +77,7 @@ their figures are those of the carrier alone.
 | mastro/rules/   | the project's own layout rules                           |
 | mastro/measure.py | waveform figures used by the bench post scripts        |
 | mastro/envelope.py | sample-and-hold Gaussian envelope, DCA curve, code quantiser |
+| mastro/curve.py | the DCA's measured transfer curve, its reader and the msb_half_width prediction |
 | mastro/spectrum.py | pulse periodogram, rejection, amplitude and the yield figure |
 | schematic/      | hand-written leaf schematics, which the layout is drawn from |
 | benches/        | ngspice testbenches and their post scripts               |
@@ -91,9 +90,13 @@ For hand runs of ngspice, set PDK=ihp-sg13g2 and copy the kit's .spiceinit besid
 deck.
 
 The pulse benches take their envelope codes from benches/codes.toml, which
-benches/codes.py generates (`make codes`). The build never regenerates it, so
-a fault build runs the committed table. The envelope and its codes are chosen
-in doc/envelope_study.rst.
+benches/codes.py generates (`make codes`) from the DCA's transfer curve
+measured at tt on the whole top's extraction (benches/dca_curve.toml). That
+table is written by `python study/top/curve.py` from the dca_curve bench at the
+three sign-off corners, and the bench's deck by `python benches/dca_curve.py`.
+The build never regenerates any of them, so a fault build runs the committed
+table. The envelope and its codes are chosen in doc/envelope_study.rst, and
+the curve is in doc/synth_study.rst.
 
 ## 4  Cells
 
@@ -111,11 +114,15 @@ compiler (mastro/compiler/) from the unit transmission gate, each bit's units
 spread about the bank's centre inside a ring of dummies; doc/compiler.rst
 describes the compiler, the banks and their checks. `make dca-pex` extracts
 dca8 and merges each bit's units, for the studies under study/compiler/. The
-cells that signoff judges are listed in the following table.
+top cell places dca8 under the carrier's middle, between two blocks of code
+buffers, with one channel of code lines above them; `make pex` extracts it
+with each bit's units merged for the benches, and doc/synth_study.rst gives
+its floorplan and figures. The cells that signoff judges are listed in the
+following table.
 
 | cell         | content                                                  |
 |--------------|----------------------------------------------------------|
-| uwb_synth    | the top cell, which holds the carrier until the DCA banks join it |
+| uwb_synth    | the whole synthesizer: carrier, dca8 and the code buffers |
 | carrier      | quadrature ring, bias, phase buffers, doubler, chains and legs |
 | quad_ring    | both ring stages, mirrored, in one substrate guard ring  |
 | carrier_bias | VCTRL to the starving biases VBN and VBP                 |
@@ -123,6 +130,7 @@ cells that signoff judges are listed in the following table.
 | doubler      | XNOR and XOR of the phases, its halves mirrored          |
 | chain        | tapered driver of one leg gate                           |
 | leg          | half-bridge leg                                          |
+| code_buffers_left, code_buffers_right | the code buffers of bits 0, 1, 2 and 7, and of bits 3 to 6 |
 | dca4, dca6, dca8 | the DCA's two banks of 4, 6 and 8 bits from the array compiler |
 
 The CML cells of the first carrier path, which missed its budget, are kept
