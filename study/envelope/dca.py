@@ -4,10 +4,7 @@
 # ============================================================================
 
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -20,10 +17,10 @@ sys.path.insert(0, str(ROOT))
 from mastro.measure import MeasureError, read_table  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "study"))
+from runs import StudyError, run_deck  # noqa: E402
 from tables import print_head, print_row  # noqa: E402
 
 BUILD     = ROOT / "build" / "study" / "envelope" / "dca"
-SPICEINIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 WORKERS   = 6
 
 # ----------------------------------------------------------------------------
@@ -48,10 +45,6 @@ UNIT_N = "sg13_lv_nmos w=0.3u l=0.13u ng=1"
 UNIT_P = "sg13_lv_pmos w=0.6u l=0.13u ng=1"
 
 PROBES = ("v(vdd)", "v(legp)", "v(outp)", "v(outn)", "v(legn)", "i(vdd)")
-
-
-class StudyError(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------------
@@ -123,31 +116,10 @@ quit
 # Running
 # ----------------------------------------------------------------------------
 
-# ngspice exits with 0 after a failed print or a stopped analysis, so its log is searched as well
-FAULTS = re.compile(r"^\s*error\b|simulation interrupted|not available|doanalyses|"
-                    r"timestep too small|singular matrix", re.I | re.M)
-
-
 def run(folder, text):
     """Run one deck in its own folder; returns the folder and the ngspice log."""
     folder = BUILD / folder
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    if result.returncode != 0:
-        raise StudyError(f"ngspice exited with {result.returncode} in {folder}, see ngspice.log")
-    fault = FAULTS.search(log)
-    if fault:
-        line = log[log.rfind("\n", 0, fault.start()) + 1:].splitlines()[0].strip()
-        raise StudyError(f"ngspice reported '{line}' in {folder}, see ngspice.log")
-    return folder, log
+    return folder, run_deck(folder, text)
 
 
 def parallel(jobs):

@@ -4,10 +4,6 @@
 # ============================================================================
 
 import argparse
-import os
-import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -21,12 +17,12 @@ sys.path.insert(0, str(ROOT))
 from mastro.measure import MeasureError, crossings, line_skew, read_table  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "study"))
+from runs import StudyError, run_deck  # noqa: E402
 from tables import print_head, print_row  # noqa: E402
 
 BUFFERS   = ROOT / "schematic" / "code_buffers.spice"
 DCA       = ROOT / "build" / "extracted" / "dca8.merged.spice"
 BUILD     = ROOT / "build" / "study" / "top" / "buffers"
-SPICEINIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
 # ----------------------------------------------------------------------------
 # Corners and stimulus
@@ -139,32 +135,8 @@ def deck(corner, buffers):
 # Running
 # ----------------------------------------------------------------------------
 
-class StudyError(Exception):
-    pass
-
-
-# ngspice exits with 0 after some failures, so its log is searched as well
-FAULTS = re.compile(r"^\s*error\b|simulation interrupted|not available|doanalyses|"
-                    r"timestep too small|singular matrix", re.I | re.M)
-
-
 def run(folder, text):
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    if result.returncode != 0:
-        raise StudyError(f"ngspice exited with {result.returncode} in {folder}, see ngspice.log")
-    fault = FAULTS.search(log)
-    if fault:
-        line = log[log.rfind("\n", 0, fault.start()) + 1:].splitlines()[0].strip()
-        raise StudyError(f"ngspice reported '{line}' in {folder}, see ngspice.log")
+    run_deck(folder, text)
 
 
 # ----------------------------------------------------------------------------

@@ -5,8 +5,6 @@
 
 import argparse
 import math
-import os
-import shutil
 import statistics
 import subprocess
 import sys
@@ -18,6 +16,9 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from mastro.measure import line_skew, read_table  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "study"))
+from runs import run_deck  # noqa: E402
 
 SCHEMATIC = ROOT / "schematic" / "code_buffers.spice"
 DATA      = Path(__file__).with_name("sizing.toml")
@@ -173,11 +174,9 @@ def skew_run(corner):
     """Each line's delay (ps) after each step on the merged extraction, EN low."""
     library, vdd, temp = CORNERS[corner]
     folder = RUNS / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
     probes = " ".join(f"v(xdut.{line.lower()})" for line in LINES)
     pins = " ".join(f"code{bit}" for bit in reversed(range(BITS)))
-    (folder / "deck.sp").write_text(f"""* code line skew, {corner}
+    run_deck(folder, f"""* code line skew, {corner}
 .lib cornerMOSlv.lib {library}
 .include {MERGED}
 .temp {temp}
@@ -200,11 +199,6 @@ quit
 .endc
 .end
 """)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SystemExit(f"ngspice failed in {folder}")
     table = read_table(folder / "lines.data")
     steps = {}
     for k, (before, after) in enumerate(zip(CODES, CODES[1:]), 1):
