@@ -80,7 +80,10 @@ The A terminals of a row join a 0.32 um Metal3 strap at their stubs' feet and
 the B terminals a 0.6 um Metal5 strap at their heads. Both straps run left to
 their buses, and the code tracks run right to their trunks. A dcaN places
 bank P and its mirror image, bank N, with their trunks facing each other, and
-joins each pair of trunks with a Metal5 bar above the banks.
+joins each pair of trunks with a Metal5 bar above the banks. The bars nest,
+the outer lines' bars lowest, so bank P's trunks run on past every bar above
+their own and end in one row of Metal4 pins at the cell's top edge, 0.5 um
+apart, where the top cell's channel meets them.
 
 3  DCA cells
 ============

@@ -421,3 +421,60 @@ fix, the run that covers it, and its status at commit 539056a.
        chains' duty gain is about 3 at 4.4 GHz and 5.5 at 4.8 GHz. The crossing stands in
        signoff/pending. f_high at ss_hot fell from 4.532 GHz to 4.398 GHz,
        0.002 GHz under its 4.4 GHz budget; the row's 4.0 GHz holds.
+
+7  Status of the whole synthesizer
+==================================
+
+The whole top (carrier, dca8 and the code buffers) is drawn and signed off
+for DRC, LVS and extraction at commit 028c2ef. The pulse path review's
+finding R15 and the second review's case 2 bear on it. The following table
+keeps each with what covers it now and its status. The figures are those of
+the synthesizer study (doc/synth_study.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 17 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R15
+     - The first samples fall in the bias settling (ring periods of 550,
+       496 and 495 ps before 494 ps at ss_hot), which takes the model's
+       rejection from 24.1 dB to 18.8 dB, and a code armed before EN puts a
+       DC step on the load while one leg output holds VDD until the ring's
+       first edge, 1.2 ns to 2.9 ns after EN.
+     - high
+     - The code stays 0 while EN rises, and the sequencer applies the first
+       code a fixed count of carrier periods after the start, once the
+       period has settled within 0.2 %. With EN low both leg gates rest
+       high. A faster bias start remains the target.
+     - The leak bench at code 255 with EN low (``load_armed_ua``); the code
+       buffers, which hold both banks open at code 0; the dca_curve bench,
+       whose first code comes 3.8 ns after EN; pulse_k5 with its sequencer
+       in the next step.
+     - Half met. An armed code no longer reaches the load: with every bank
+       unit closed and EN low the load carries under 1 pA at every corner
+       and temperature. The sequencer and pulse_k5 are not built. At code
+       0 with EN high the open banks still pass 0.309 V peak-to-peak of
+       carrier at tt, 23 % of the full-code output, which the pulse
+       acceptance will refuse during the settling wait (study, section 3).
+   * - case 2
+     - Merging the bank units leaves a C-only netlist, and the ideal supply
+       hides the rail drop, so the pulse figures would be signed off
+       without wiring resistance.
+     - medium
+     - A K=5 pulse at tt on signoff's RC extraction of the whole top,
+       supplies drawn to their pins, against the merged C-only netlist.
+       Where Vpp, energy or the carrier moves by more than 2 % or the
+       rejection by more than 0.3 dB, the benches' netlist keeps the
+       supplies' and the carrier nets' resistance.
+     - ``python study/top/rc.py`` (study, section 6).
+     - Not met. On signoff's RC extraction the pulse's carrier falls from
+       3.993 GHz to 2.330 GHz and its Vpp from 1.234 V to 0.527 V, because
+       the right leg reaches the VDD pin through 37.6 ohm of the carrier's
+       0.8 um supply straps (study, section 6). The supply network must be
+       mended before the benches keep its resistance; neither is built.

@@ -599,12 +599,13 @@ codes (191 / 255).
 7.1  From the measured curve
 ----------------------------
 
-The prediction above comes from the stand-in curves and is remade once
-benches/dca_curve.toml exists. That table holds the DCA's transfer curve on
-the extracted synthesizer at tt, ss_hot and ff_cold, and is read by
-mastro/curve.py. Every corner must list the codes of ``CURVE_CODES`` in
-ascending order with a positive output that rises at every step, or the
-reader refuses the file. Between listed codes the output is interpolated
+The prediction above comes from the stand-in curves. It is remade from
+benches/dca_curve.toml, which holds the DCA's transfer curve on the extracted
+synthesizer at tt, ss_hot and ff_cold and is read by mastro/curve.py. Every
+corner must list the codes of ``CURVE_CODES`` in ascending order with a
+positive output that rises at every step from code 8 on, or the reader
+refuses the file. Below code 8 the measured output dips, because the carrier
+that the open banks let through outweighs the first units' conduction. Between listed codes the output is interpolated
 linearly in 1/c against 1/Vpp, which is exact for the formula of section 6.
 Code 0 keeps its own measured output, the carrier coupled through the open
 banks, and nothing is subtracted from the other codes.
@@ -620,6 +621,11 @@ every corner, so the corner of the lowest faulted rejection decides. Where
 its catch is 0.5 dB or less, the fault is listed as a miss at once. Note
 that the curve is measured on intact banks, so the prediction treats the 64
 disconnected units as absent and leaves out their coupling as dummies.
+
+With the measured curve of commit 028c2ef the K=5 codes are 32, 114, 255,
+114 and 32, and the faulted rejection is 22.51 dB at tt, 22.62 dB at ss_hot
+and 21.07 dB at ff_cold, so the fault is predicted a miss (synthesizer study,
+section 4).
 
 8  Second opinions
 ==================

@@ -15,6 +15,13 @@ FAULTS = re.compile(r"^\s*error\b|simulation interrupted|not available|doanalyse
                     r"timestep too small|singular matrix", re.I | re.M)
 
 
+# 2 x 50 ohm load and the pads' 150 fF, as in the benches
+LOAD = """RLP   outp  mid   50
+RLN   mid   outn  50
+CPP   outp  0     150f
+CPN   outn  0     150f"""
+
+
 class StudyError(Exception):
     pass
 

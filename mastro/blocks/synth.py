@@ -217,14 +217,11 @@ def uwb_synth(layout, schematic, banks):
         _box(layout, top, "Metal5", bus.left, bottom_edge, bus.right, bus.bottom)
         pins.append(Pin(net, "Metal5", db.Box(bus.left, bottom_edge, bus.right, bottom_edge + PIN)))
 
-    # the supplies at both of the carrier's ends, so that neither leg is fed
-    # along the length of its straps
-    for net in SUPPLIES:
-        pins += [Pin(net, "Metal5", box) for box in carrier_pins(net)]
-    for net in ("EN", "VCTRL"):
-        pins.append(Pin(net, "Metal5", carrier_pins(net)[0]))
+    for net in ("VDD", "VSS", "EN", "VCTRL"):
+        box = min(carrier_pins(net), key=lambda b: b.left)
+        pins.append(Pin(net, "Metal5", box))
 
-    if sorted({p.name for p in pins}) != sorted(intent.ports):
+    if sorted(p.name for p in pins) != sorted(intent.ports):
         raise ValueError(f"uwb_synth pins {sorted(p.name for p in pins)} differ from its schematic")
     cell = Cell(name="uwb_synth", kcell=top, pins=pins, intent=intent, leaf=True)
     cell.subcells = [path, left, right, banks]

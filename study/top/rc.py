@@ -18,6 +18,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "study" / "compiler"))
 
 from bench import run  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "study"))
+from runs import LOAD  # noqa: E402
 from mastro import spectrum  # noqa: E402
 from mastro.measure import crossings, read_table  # noqa: E402
 
@@ -65,10 +68,7 @@ Vctrl vctrl 0 {vctrl}
 {codes}
 Xdut {ports} uwb_synth
 
-RLP   outp  mid   50
-RLN   mid   outn  50
-CPP   outp  0     150f
-CPN   outn  0     150f
+{load}
 
 .control
 set num_threads=1
@@ -147,7 +147,7 @@ def simulate(label, netlist, codes, d, control):
     fall = last + PERIOD
     deck = DECK.format(label=label, netlist=netlist, vdd=VDD, enable=ENABLE, enable_end=ENABLE + 20e-12,
                        fall=fall, fall_end=fall + 20e-12, vctrl=control, codes=code_lines, ports=PORTS,
-                       stop=fall + TAIL)
+                       load=LOAD, stop=fall + TAIL)
     run(FOLDER / label, deck)
     table = read_table(FOLDER / label / "pulse.data", ("v(outp)", "v(outn)", "i(vdd)"))
     t = table["time"]

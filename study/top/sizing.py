@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from mastro.measure import line_skew, read_table  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "study"))
-from runs import run_deck  # noqa: E402
+from runs import LOAD, run_deck  # noqa: E402
 
 SCHEMATIC = ROOT / "schematic" / "code_buffers.spice"
 DATA      = Path(__file__).with_name("sizing.toml")
@@ -185,10 +185,7 @@ Ven   en  0 0
 Vctrl vctrl 0 0.6
 {_sources(vdd)}
 Xdut vdd 0 en vctrl {pins} outp outn uwb_synth
-RLP outp mid 50
-RLN mid outn 50
-CPP outp 0 150f
-CPN outn 0 150f
+{LOAD}
 .control
 set num_threads=1
 set wr_singlescale
