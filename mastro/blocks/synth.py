@@ -2,8 +2,6 @@
 # synth.py                          the whole synthesizer, top cell
 # ============================================================================
 
-import pathlib
-
 import klayout.db as db
 
 from mastro import kit
