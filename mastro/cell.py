@@ -56,6 +56,7 @@ class Cell:
     leaf: bool = False              # subcircuit comes from schematic/
     subcells: list = field(default_factory=list)   # Cells this one instantiates
     abut: int = 0                   # column pitch at which copies abut, nm; 0 for none
+    rails: list = field(default_factory=list)      # Pins of Metal5 supply rails, unlabelled
 
     @property
     def layout(self):

@@ -16,6 +16,8 @@ TRACK     = 200     # track width
 WIDE      = 600     # width of a supply track
 END       = 250     # track extension past its last via, keeps the least area
 SIGNAL_SPACE = 630  # between two signal tracks, three times the least
+DOUBLE     = 640    # wide signal track, two vias across it
+DOUBLE_PAD = 700    # stub end over those two vias
 
 
 class RouteError(Exception):
@@ -36,6 +38,7 @@ class Channel:
     top: int = 0
     tracks: dict = field(default_factory=dict)   # net -> (y, width, left, right)
     stubs: list = field(default_factory=list)    # (x, y0, y1) on the pin layer
+    doubled: set = field(default_factory=set)    # wide signal nets, two vias a stub
 
 
 def _span(xs):
@@ -46,13 +49,14 @@ def _span(xs):
 # Track assignment
 # ----------------------------------------------------------------------------
 
-def plan(terminals, bottom, supplies=("VDD", "VSS"), quiet=(), pins=(), match=(), mirror=None):
+def plan(terminals, bottom, supplies=("VDD", "VSS"), quiet=(), pins=(), match=(), mirror=None, wide=()):
     """Give every net of TERMINALS a track above BOTTOM, from their columns alone.
 
     Signal nets take the lowest rows, spaced wider, so their stubs stay short
     and their coupling low; quiet nets and then the supplies go above. Every
     net of a MATCH group gets a row of its own and a track as long as the
-    group's longest, lengthened about its own middle.
+    group's longest, lengthened about its own middle. WIDE nets carry a
+    device's whole current and get wide tracks with two vias a stub.
     """
     by_net = {}
     for terminal in terminals:
@@ -138,7 +142,7 @@ def plan(terminals, bottom, supplies=("VDD", "VSS"), quiet=(), pins=(), match=()
         if other and other in below_of[first] and below_of[other] <= placed:
             first, other = other, first
         waiting = None
-        width = WIDE if first in supplies else TRACK
+        width = WIDE if first in supplies else DOUBLE if first in wide else TRACK
         row = [first]
         if other:
             if (rank(other) == rank(first) and fits(other, row) and below_of[other] <= placed
@@ -149,7 +153,8 @@ def plan(terminals, bottom, supplies=("VDD", "VSS"), quiet=(), pins=(), match=()
         if lone(first) and not waiting and not partner(first) or (lone(first) and len(row) == 2):
             for net in sorted((n for n in spans if n not in placed and n not in row
                                and below(n) <= placed), key=lambda n: (spans[n], n)):
-                if not lone(net) or rank(net) != rank(first) or not fits(net, row):
+                if not lone(net) or rank(net) != rank(first) or not fits(net, row) or \
+                        (net in wide) != (first in wide):
                     continue
                 pair = [net] + ([partner(net)] if partner(net) else [])
                 if all(n not in placed and n not in row for n in pair) and all(
@@ -158,14 +163,18 @@ def plan(terminals, bottom, supplies=("VDD", "VSS"), quiet=(), pins=(), match=()
         rows.append([rank(first), width, row])
         placed.update(row)
 
-    channel = Channel(bottom=bottom)
+    channel = Channel(bottom=bottom, doubled=set(wide) & set(spans))
+
+    def pad(net):
+        return DOUBLE_PAD if net in channel.doubled else PAD
+
     y = bottom
     previous = None
     level = {}
     for rank_of_row, width, nets in rows:
         if previous is None:
             space = 0
-        elif WIDE in (width, previous[1]):
+        elif max(width, previous[1]) >= WIDE:
             space = kit.RULES["mx_space_wide"]
         elif 0 in (rank_of_row, previous[0]):
             space = SIGNAL_SPACE
@@ -175,7 +184,7 @@ def plan(terminals, bottom, supplies=("VDD", "VSS"), quiet=(), pins=(), match=()
         # two stubs that meet in one column end a pad and a column apart
         for net in nets:
             for lower in below_of[net]:
-                y = max(y, level[lower] + PAD + COLUMN)
+                y = max(y, level[lower] + (pad(lower) + pad(net)) // 2 + COLUMN)
         for net in nets:
             channel.tracks[net] = (y, width, *spans[net])
             level[net] = y
@@ -202,21 +211,25 @@ def draw(layout, cell, channel, terminals, pins=(), pin_top=None, sides=None,
     vias = {}
     for t in terminals:
         track_y = channel.tracks[t.net][0]
+        reach = DOUBLE_PAD // 2 if t.net in channel.doubled else 100
         near = [x for x in vias.get(t.net, []) if abs(x - t.x) < COLUMN]
         if near:
-            cell.shapes(stub_shapes).insert(db.Box(min(near[0], t.x) - STUB // 2, track_y - 100,
-                                                   max(near[0], t.x) + STUB // 2, track_y + 100))
+            cell.shapes(stub_shapes).insert(db.Box(min(near[0], t.x) - STUB // 2, track_y - reach,
+                                                   max(near[0], t.x) + STUB // 2, track_y + reach))
+        elif t.net in channel.doubled:
+            _double_via(layout, cell, t.x, track_y, stub_layer)
+            vias.setdefault(t.net, []).append(t.x)
         else:
             via_stack(layout, cell, db.Point(t.x, track_y), stub_layer, track_layer)
             vias.setdefault(t.net, []).append(t.x)
         if t.side == "below":
             if t.y + PAD // 2 > channel.bottom:
                 raise RouteError(f"terminal of {t.net} at y={t.y} lies in the channel")
-            box = db.Box(t.x - STUB // 2, t.y - 100, t.x + STUB // 2, track_y + 100)
+            box = db.Box(t.x - STUB // 2, t.y - 100, t.x + STUB // 2, track_y + reach)
         else:
             if t.y - PAD // 2 < channel.top:
                 raise RouteError(f"terminal of {t.net} at y={t.y} lies in the channel")
-            box = db.Box(t.x - STUB // 2, track_y - 100, t.x + STUB // 2, t.y + 100)
+            box = db.Box(t.x - STUB // 2, track_y - reach, t.x + STUB // 2, t.y + 100)
         cell.shapes(stub_shapes).insert(box)
         if pin_layer == stub_layer:
             channel.stubs.append((t.x, box.bottom, box.top))
@@ -233,11 +246,13 @@ def draw(layout, cell, channel, terminals, pins=(), pin_top=None, sides=None,
         if axis is not None and other in boxes:
             near = 2 * axis - boxes[other].center().x
         x = free_column(channel.stubs, track_y, near, pin_space)
-        cell.shapes(pin_shapes).insert(db.Box(x - STUB // 2, track_y - 100, x + STUB // 2, pin_top))
-        if METALS.index(pin_layer) > METALS.index(track_layer):
-            via_stack(layout, cell, db.Point(x, track_y), track_layer, pin_layer)
+        reach = DOUBLE_PAD // 2 if net in channel.doubled else 100
+        cell.shapes(pin_shapes).insert(db.Box(x - STUB // 2, track_y - reach, x + STUB // 2, pin_top))
+        lower, upper = sorted((track_layer, pin_layer), key=METALS.index)
+        if net in channel.doubled and METALS.index(upper) == METALS.index(lower) + 1:
+            _double_via(layout, cell, x, track_y, lower)
         else:
-            via_stack(layout, cell, db.Point(x, track_y), pin_layer, track_layer)
+            via_stack(layout, cell, db.Point(x, track_y), lower, upper)
         channel.stubs.append((x, track_y, pin_top))
         left, right = min(left, x - END - PAD // 2), max(right, x + END + PAD // 2)
         channel.tracks[net] = (track_y, width, left, right)
@@ -247,6 +262,15 @@ def draw(layout, cell, channel, terminals, pins=(), pin_top=None, sides=None,
     for net, (track_y, width, left, right) in channel.tracks.items():
         cell.shapes(track_shapes).insert(db.Box(left, track_y - width // 2, right, track_y + width // 2))
     return boxes
+
+
+def _double_via(layout, cell, x, y, stub_layer):
+    """Two vias across a wide track, which with the stub encloses them."""
+    via = METALS.index(stub_layer)
+    shapes = cell.shapes(kit.layer(layout, f"Via{via + 1}"))
+    size, space = kit.RULES["via_size"], kit.RULES["via_space"]
+    for centre in (y - (size + space) // 2, y + (size + space) // 2):
+        shapes.insert(db.Box(x - size // 2, centre - size // 2, x + size // 2, centre + size // 2))
 
 
 def route(layout, cell, terminals, bottom, supplies=("VDD", "VSS"), quiet=(), pins=(), top=None,

@@ -42,9 +42,13 @@ XM13 F3   EN   VDD  VDD sg13_lv_pmos w=0.5u   l=0.13u ng=1  m=1
 XM14 F4   EN   VDD  VDD sg13_lv_pmos w=0.5u   l=0.13u ng=1  m=1
 
 * stages 5 and 6
-XM15 N5   N4   VDD  VDD sg13_lv_pmos w=40.08u l=0.13u ng=24 m=1
-XM16 N5   N4   VSS  VSS sg13_lv_nmos w=17.4u  l=0.13u ng=12 m=1
-XM17 OUT  N5   VDD  VDD sg13_lv_pmos w=59.74u l=0.13u ng=29 m=1
-XM18 OUT  N5   VSS  VSS sg13_lv_nmos w=31.08u l=0.13u ng=14 m=1
+XM15 N5   N4   VDD  VDD sg13_lv_pmos w=20.04u l=0.13u ng=12 m=1
+XM16 N5   N4   VSS  VSS sg13_lv_nmos w=8.7u   l=0.13u ng=6  m=1
+XM19 N5   N4   VDD  VDD sg13_lv_pmos w=20.04u l=0.13u ng=12 m=1
+XM20 N5   N4   VSS  VSS sg13_lv_nmos w=8.7u   l=0.13u ng=6  m=1
+XM17 OUT  N5   VDD  VDD sg13_lv_pmos w=30.9u  l=0.13u ng=15 m=1
+XM18 OUT  N5   VSS  VSS sg13_lv_nmos w=15.54u l=0.13u ng=7  m=1
+XM21 OUT  N5   VDD  VDD sg13_lv_pmos w=28.84u l=0.13u ng=14 m=1
+XM22 OUT  N5   VSS  VSS sg13_lv_nmos w=15.54u l=0.13u ng=7  m=1
 
 .ends chain

@@ -280,3 +280,62 @@ def test_startup_post_missing_column_fails(tmp_path):
 
 def test_startup_post_missing_file_fails(tmp_path):
     assert _run_post(tmp_path, "startup_post.py").returncode != 0
+
+
+# ----------------------------------------------------------------------------
+# tune_top post script
+# ----------------------------------------------------------------------------
+
+def _top(folder, frequencies, amplitudes, vdd=1.2, controls=None):
+    """The four points of tune_top, written under the deck's file names."""
+    controls = controls or [vdd, 1.2, 1.15, 1.1]
+    for k, (vctrl, frequency, amplitude) in enumerate(zip(controls, frequencies, amplitudes)):
+        _write_point(folder, vctrl, frequency, amplitude, vdd=vdd)
+        (folder / f"tune_{vctrl:.2f}").rename(folder / f"top_{k}")
+
+
+@pytest.mark.parametrize("frequencies", [(4.4, 4.3, 4.2, 4.1), (4.1, 4.2, 4.3, 4.4)], ids=["falling", "rising"])
+def test_tune_top_post_takes_the_highest_full_swing_point(tmp_path, frequencies):
+    _top(tmp_path, frequencies, (1.0,) * 4)
+    result = _run_post(tmp_path, "tune_top_post.py")
+    assert result.returncode == 0, result.stderr
+    figures = _figures(result.stdout)
+    assert figures["f_high_ghz"] == pytest.approx(4.4, rel=0.01)
+    assert figures["top_points_ok"] == 4
+
+
+def test_tune_top_post_skips_a_point_just_below_full_swing(tmp_path):
+    _top(tmp_path, (4.4, 4.3, 4.2, 4.1), (0.89, 0.91, 1.0, 1.0))
+    figures = _figures(_run_post(tmp_path, "tune_top_post.py").stdout)
+    assert figures["f_high_ghz"] == pytest.approx(4.3, rel=0.01)
+    assert figures["top_points_ok"] == 3
+
+
+def test_tune_top_post_without_a_full_swing_point_reads_zero(tmp_path):
+    _top(tmp_path, (4.4, 4.3, 4.2, 4.1), (0.5,) * 4)
+    figures = _figures(_run_post(tmp_path, "tune_top_post.py").stdout)
+    assert figures["f_high_ghz"] == 0.0 and figures["top_points_ok"] == 0
+
+
+def test_tune_top_post_steps_down_from_the_top_grid_point(tmp_path):
+    # at 1.08 V the grid ends at 1.05 V, so the points are 1.08, 1.05, 1.00 and 0.95 V
+    _top(tmp_path, (3.9, 3.8, 3.7, 3.6), (1.0,) * 4, vdd=1.08, controls=[1.08, 1.05, 1.0, 0.95])
+    figures = _figures(_run_post(tmp_path, "tune_top_post.py", vdd=1.08).stdout)
+    assert figures["f_high_ghz"] == pytest.approx(3.9, rel=0.01)
+
+
+def test_tune_top_post_point_at_another_vctrl_fails(tmp_path):
+    _top(tmp_path, (4.4, 4.3, 4.2, 4.1), (1.0,) * 4, controls=[1.2, 1.2, 1.1, 1.1])
+    assert _run_post(tmp_path, "tune_top_post.py").returncode != 0
+
+
+def test_tune_top_post_missing_point_fails(tmp_path):
+    _top(tmp_path, (4.4, 4.3, 4.2, 4.1), (1.0,) * 4)
+    (tmp_path / "top_3").unlink()
+    assert _run_post(tmp_path, "tune_top_post.py").returncode != 0
+
+
+def test_tune_top_post_garbled_point_fails(tmp_path):
+    _top(tmp_path, (4.4, 4.3, 4.2, 4.1), (1.0,) * 4)
+    (tmp_path / "top_1").write_text(" time v(xdut.gp)\n0 1 2\n")
+    assert _run_post(tmp_path, "tune_top_post.py").returncode != 0

@@ -141,6 +141,31 @@ def test_metal3_label_without_via2(tmp_path):
     assert len(violations_of(tmp_path, label=None, extra=strap)) == 1
 
 
+def _stack_to_topmetal1(layout, top, layer, topvia=True):
+    """Metal1 ring to a TopMetal1 plate through a stack beside the ring, label on the plate."""
+    top.shapes(layer["via1"]).insert(box(18.22, 22.42, 18.38, 22.58))
+    for metal, via in ((10, 29), (30, 49), (50, 66)):
+        top.shapes(layout.layer(metal, 0)).insert(box(18.0, 22.0, 19.0, 23.0))
+        top.shapes(layout.layer(via, 0)).insert(box(18.4, 22.4, 18.6, 22.6))
+    top.shapes(layout.layer(67, 0)).insert(box(18.0, 22.0, 26.0, 23.0))
+    if topvia:
+        top.shapes(layout.layer(125, 0)).insert(box(24.29, 22.29, 24.71, 22.71))
+    top.shapes(layout.layer(126, 0)).insert(box(23.0, 21.0, 30.0, 24.0))
+    top.shapes(layout.layer(126, 25)).insert(kdb.Text("VSS", kdb.Trans(nm(29.0), nm(22.5))))
+
+
+def test_label_on_topmetal1_through_topvia1(tmp_path):
+    assert violations_of(tmp_path, label=None, extra=_stack_to_topmetal1) == []
+
+
+def test_topmetal1_label_without_topvia1(tmp_path):
+    def strap(layout, top, layer):
+        _stack_to_topmetal1(layout, top, layer, topvia=False)
+
+    found = violations_of(tmp_path, label=None, extra=strap)
+    assert len(found) == 1 and "not tied to VSS" in found[0]
+
+
 def test_label_on_metal1_pin(tmp_path):
     def pin(layout, top, layer):
         top.shapes(layer["metal1_pin"]).insert(box(9.9, 22.0, 10.6, 23.0))

@@ -5,7 +5,9 @@
 import pytest
 
 from mastro import kit
-from mastro.route import COLUMN, PAD, RouteError, Terminal, draw, plan, route
+import klayout.db as db
+
+from mastro.route import COLUMN, DOUBLE, DOUBLE_PAD, PAD, TRACK, RouteError, Terminal, draw, plan, route
 
 
 @pytest.fixture
@@ -85,3 +87,34 @@ def test_mirrored_nets_that_overlap_take_adjacent_rows():
 
     assert apart(plan(terminals, 1000, mirror={"L": "R", "R": "L"})) == 1
     assert apart(plan(terminals, 1000)) == 2
+
+
+def test_wide_nets_get_double_tracks_and_two_vias_a_stub(cell):
+    layout, top = cell
+    terminals = [Terminal("A", 0, 0), Terminal("A", 3000, 0), Terminal("B", 6000, 0), Terminal("B", 9000, 0)]
+    channel = plan(terminals, 1000, wide=("A",))
+    assert channel.tracks["A"][1] == DOUBLE and channel.tracks["B"][1] == TRACK
+    draw(layout, top, channel, terminals)
+    vias = list(db.Region(top.begin_shapes_rec(kit.layer(layout, "Via2"))).each())
+    at = {x: sum(1 for v in vias if v.bbox().center().x == x) for x in (0, 3000, 6000, 9000)}
+    assert at == {0: 2, 3000: 2, 6000: 1, 9000: 1}
+    for via in vias:
+        y, width, _, _ = channel.tracks["A" if via.bbox().center().x < 5000 else "B"]
+        assert y - width // 2 < via.bbox().bottom and via.bbox().top < y + width // 2
+
+
+def test_a_wide_net_shares_no_row_with_a_narrow_one():
+    terminals = [Terminal("A", 0, 0), Terminal("A", 3000, 0), Terminal("B", 6000, 0), Terminal("B", 9000, 0)]
+    assert plan(terminals, 1000).tracks["A"][0] == plan(terminals, 1000).tracks["B"][0]
+    channel = plan(terminals, 1000, wide=("A",))
+    assert channel.tracks["A"][0] != channel.tracks["B"][0]
+
+
+def test_a_shared_column_leaves_room_for_a_wide_stub_end(cell):
+    layout, top = cell
+    terminals = [Terminal("A", 0, 0), Terminal("A", 3000, 0),
+                 Terminal("B", 100, 5000, "above"), Terminal("B", -3000, 5000, "above")]
+    channel = plan(terminals, 1000, wide=("A", "B"))
+    assert channel.tracks["B"][0] - channel.tracks["A"][0] >= DOUBLE_PAD + COLUMN
+    narrow = plan(terminals, 1000, wide=("A",))
+    assert narrow.tracks["B"][0] - narrow.tracks["A"][0] >= (DOUBLE_PAD + PAD) // 2 + COLUMN

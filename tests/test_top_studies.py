@@ -27,7 +27,7 @@ rc = load("rc", ROOT / "study" / "top" / "rc.py")
 span = load("range_study", ROOT / "study" / "top" / "range.py")
 sizing = load("sizing", ROOT / "study" / "top" / "sizing.py")
 
-C_RUN = {"vpp_v": 1.0, "energy_pj": 100.0, "carrier_ghz": 4.0, "rejection_db": 20.0}
+MERGED_RUN = {"vpp_v": 1.0, "energy_pj": 100.0, "carrier_ghz": 4.0, "rejection_db": 20.0}
 
 
 # ----------------------------------------------------------------------------
@@ -42,20 +42,20 @@ C_RUN = {"vpp_v": 1.0, "energy_pj": 100.0, "carrier_ghz": 4.0, "rejection_db": 2
     ("rejection_db", 19.69, True),
 ])
 def test_rc_allowance_either_side(name, value, moved):
-    assert rc.compare(C_RUN, C_RUN | {name: value})[0] is moved
+    assert rc.compare(MERGED_RUN, MERGED_RUN | {name: value})[0] is moved
 
 
 def test_rc_compare_in_both_orders():
-    low, high = C_RUN | {"vpp_v": 0.97}, C_RUN
+    low, high = MERGED_RUN | {"vpp_v": 0.97}, MERGED_RUN
     assert rc.compare(low, high)[0] and rc.compare(high, low)[0]
 
 
 def test_rc_missing_and_garbled_figures_fail():
     with pytest.raises(KeyError):
-        rc.compare(C_RUN, {key: value for key, value in C_RUN.items() if key != "energy_pj"})
+        rc.compare(MERGED_RUN, {key: value for key, value in MERGED_RUN.items() if key != "energy_pj"})
     with pytest.raises(ValueError, match="no figure"):
-        rc.compare(C_RUN | {"vpp_v": 0.0}, C_RUN)
-    assert rc.compare(C_RUN, C_RUN | {"vpp_v": float("nan")})[0]
+        rc.compare(MERGED_RUN | {"vpp_v": 0.0}, MERGED_RUN)
+    assert rc.compare(MERGED_RUN, MERGED_RUN | {"vpp_v": float("nan")})[0]
 
 
 def test_energy_of_a_constant_current():

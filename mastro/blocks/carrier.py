@@ -7,7 +7,7 @@ import pathlib
 import klayout.db as db
 
 from mastro import kit
-from mastro.blocks.pair import QUIET, Part, pair_block
+from mastro.blocks.pair import QUIET, Part, flatten, pair_block
 from mastro.cell import Cell, Intent, Pin
 from mastro.netlist import read_leaf
 from mastro.primitives.delay_cell import STAGE_ORDER
@@ -21,7 +21,16 @@ STRAP     = 800     # supply strap width
 STRAP_SPACE = 400
 LAYERS    = ("Metal4", "Metal5")
 
+# TopMetal1 supply network and its vias down to the Metal5 rails
+TOP_WIDTH  = 1640   # TopMetal1 least width and space
+TOP_VIA    = 420    # TopVia1 size and space
+TOP_ENCLOSE = 420   # TopMetal1 around TopVia1
+RAIL_ENCLOSE = 100  # Metal5 around TopVia1
+SUPPLY_BAR = 2000   # TopMetal1 bars joining the rows at the ends
+
 RING_NODES = ("I", "IB", "Q", "QB")
+STARVED    = ("HM1", "HM2", "HL1", "HL2", "LM1", "LM2", "LL1", "LL2")
+
 PHASES     = ("BI", "BIB", "BQ", "BQB")
 MATCHED    = (RING_NODES, PHASES, ("DP", "DN"), ("GP", "GN"))
 
@@ -68,10 +77,16 @@ def leaf(schematic, name):
     return read_leaf(pathlib.Path(schematic) / f"{name}.spice", name)
 
 
-def leaf_block(layout, schematic, name, sides=None, match=()):
+def leaf_block(layout, schematic, name, sides=None, match=(), wide=(), narrow=()):
+    """A leaf schematic as one block; WIDE is a list of nets or True for all but NARROW and the quiet ones."""
     intent = leaf(schematic, name)
+    nets = [] if wide is True else list(wide)
+    if wide is True:
+        part = Part("X0", intent, intent.ports)
+        nets = sorted({net for device in flatten(part, SUPPLIES) for net in (device["d"], device["g"], device["s"])}
+                      - set(SUPPLIES) - set(QUIET) - set(narrow))
     cell = pair_block(layout, name, intent.ports, [Part("X0", intent, intent.ports)], intent,
-                      sides=sides, match=match)
+                      sides=sides, match=match, wide=nets)
     cell.leaf = True
     return cell
 
@@ -91,7 +106,8 @@ def quad_ring(layout, schematic):
               {net for d in parts[0].intent.devices for net in d.nets()} - set(parts[0].intent.ports)}
     mirror |= {b: a for a, b in mirror.items()} | pairs(RING_PAIRS)
     cell = pair_block(layout, "quad_ring", intent.ports, parts, intent, sides=sides,
-                      match=(RING_NODES,), mirror=mirror, pin_mirror=pairs(MIRROR_PAIRS[:2]))
+                      match=(RING_NODES,), mirror=mirror, pin_mirror=pairs(MIRROR_PAIRS[:2]),
+                      wide=[f"{part.prefix}.{net}" for part in parts for net in STARVED])
     cell.leaf = True
     return cell
 
@@ -118,10 +134,10 @@ def carrier(layout, schematic):
                                    sides={net: "right" for net in QUIET}),
         "quad_ring": quad_ring(layout, schematic),
         "phase_buffer": leaf_block(layout, schematic, "phase_buffer",
-                                   sides={"IN": "left", "OUT": "right"}),
+                                   sides={"IN": "left", "OUT": "right"}, wide=True, narrow=("IN",)),
         "doubler": doubler(layout, schematic),
         "chain": leaf_block(layout, schematic, "chain", sides={"IN": "left", "OUT": "right"}),
-        "leg": leaf_block(layout, schematic, "leg", sides={"G": "left", "OUT": "right"}),
+        "leg": leaf_block(layout, schematic, "leg", sides={"G": "left", "OUT": "right"}, wide=True),
     }
     instances = {i.name: i for i in intent.instances}
     planned = sorted(name for name, _ in LOWER + UPPER)
@@ -183,7 +199,7 @@ def carrier(layout, schematic):
     bottom = lower_straps["VSS"] + STRAP // 2 + STRAP_SPACE
     signals = [t for t in terminals(0) if t.net not in SUPPLIES]
     channel = plan(signals, bottom, quiet=QUIET, pins=[p for p in intent.ports if p not in SUPPLIES],
-                   match=MATCHED, mirror=pairs(MIRROR_PAIRS))
+                   match=MATCHED, mirror=pairs(MIRROR_PAIRS), wide=("LP", "LN"))
     upper_straps = {"VSS": channel.top + STRAP_SPACE + STRAP // 2}
     upper_straps["VDD"] = upper_straps["VSS"] + STRAP + STRAP_SPACE
     channel_top = upper_straps["VDD"] + STRAP // 2 + EDGE
@@ -214,15 +230,51 @@ def carrier(layout, schematic):
                 for dx in (-STRAP * 3 // 8, STRAP * 3 // 8):
                     via_stack(layout, top, db.Point(x + dx, y), *LAYERS)
 
+    # TopMetal1: a band and a plate a row, joined by bars at both ends
+    rails = {"lower": [], "upper": []}
+    for name in places:
+        block = blocks[instances[name].cell]
+        trans = transform(name, channel_top)
+        nets = dict(zip(block.intent.ports, instances[name].nets))
+        row = "upper" if places[name][2] else "lower"
+        rails[row] += [(nets[rail.name], rail.box.transformed(trans)) for rail in block.rails]
+    strap_box = {(row, net): db.Box(left, y - STRAP // 2, right, y + STRAP // 2)
+                 for row, straps in (("lower", lower_straps), ("upper", upper_straps))
+                 for net, y in straps.items()}
+    inner_left, inner_right = left + SUPPLY_BAR + TOP_WIDTH, right - SUPPLY_BAR - TOP_WIDTH
+    plates = {}
+    for row, side in (("lower", -1), ("upper", 1)):
+        straps = {net: strap_box[(row, net)] for net in SUPPLIES}
+        plates[row] = supply_plates(rails[row], straps, side, inner_left, inner_right, left, right)
+    metal = kit.layer(layout, "TopMetal1")
+    bars = {"VDD": [db.Box(x0, plates["lower"][0].bottom, x0 + SUPPLY_BAR, plates["upper"][0].top)
+                    for x0 in (inner_left, inner_right - SUPPLY_BAR)],
+            "VSS": [db.Box(x0, plates["lower"][1].bbox().bottom, x0 + SUPPLY_BAR, plates["upper"][1].bbox().top)
+                    for x0 in (left, right - SUPPLY_BAR)]}
+    vdd_bars = bars["VDD"]
+    vss_plate = plates["lower"][1] + plates["upper"][1]
+    for bar in bars["VSS"]:
+        vss_plate.insert(bar)
+    vss_plate.merge()
+    top.shapes(metal).insert(vss_plate)
+    vdd_metal = db.Region([plates["lower"][0], plates["upper"][0]] + vdd_bars).merged()
+    top.shapes(metal).insert(vdd_metal)
+    for net, metal_region in (("VDD", vdd_metal), ("VSS", vss_plate)):
+        under = [box for row in rails.values() for n, box in row if n == net]
+        under += [strap_box[(row, net)] for row in ("lower", "upper")]
+        for rail in under:
+            top_vias(layout, top, rail, metal_region)
+
     # ports at the ends of their tracks or straps, on the cell's sides
     box = top.bbox()
     metal = kit.layer(layout, LAYERS[1])
     pins = []
     for net in intent.ports:
         if net in SUPPLIES:
-            y, width = lower_straps[net], STRAP
-            pins.append(Pin(net, LAYERS[1], db.Box(box.left, y - width // 2, box.left + PIN, y + width // 2)))
-            pins.append(Pin(net, LAYERS[1], db.Box(box.right - PIN, y - width // 2, box.right, y + width // 2)))
+            for bar in bars[net]:
+                y = kit.snap(channel.bottom + channel.top) // 2
+                pins.append(Pin(net, "TopMetal1", db.Box(bar.left, y - SUPPLY_BAR // 2, bar.right,
+                                                         y + SUPPLY_BAR // 2)))
             continue
         y, width, track_left, track_right = channel.tracks[net]
         side = PIN_SIDES[net]
@@ -238,6 +290,66 @@ def carrier(layout, schematic):
     cell = Cell(name="carrier", kcell=top, pins=pins, intent=intent, leaf=True)
     cell.subcells = list(blocks.values())
     return cell
+
+
+def top_vias(layout, cell, rail, plate):
+    """TopVia1 on a grid over a Metal5 RAIL where a TopMetal1 PLATE (box or region) encloses them."""
+    plate = plate if isinstance(plate, db.Region) else db.Region(plate)
+    inner = rail.enlarged(-RAIL_ENCLOSE, -RAIL_ENCLOSE) & plate.bbox().enlarged(-TOP_ENCLOSE, -TOP_ENCLOSE)
+    if inner.empty() or inner.width() < TOP_VIA or inner.height() < TOP_VIA:
+        return 0
+    pitch = 2 * TOP_VIA
+    columns = (inner.width() - TOP_VIA) // pitch + 1
+    rows = (inner.height() - TOP_VIA) // pitch + 1
+    x0 = kit.snap(inner.center().x - ((columns - 1) * pitch + TOP_VIA) / 2)
+    y0 = kit.snap(inner.center().y - ((rows - 1) * pitch + TOP_VIA) / 2)
+    shapes = cell.shapes(kit.layer(layout, "TopVia1"))
+    count = 0
+    for column in range(columns):
+        for row in range(rows):
+            x, y = x0 + column * pitch, y0 + row * pitch
+            via = db.Box(x, y, x + TOP_VIA, y + TOP_VIA)
+            if (db.Region(via.enlarged(TOP_ENCLOSE, TOP_ENCLOSE)) - plate).is_empty():
+                shapes.insert(via)
+                count += 1
+    return count
+
+
+def supply_plates(rails, straps, side, left, right, outer_left, outer_right):
+    """TopMetal1 over one row: a VDD band over its rails and straps and a VSS plate beyond it.
+
+    SIDE is -1 for the lower row, whose outer edge lies below, and 1 for the
+    upper row. The VSS plate steps with the blocks' lower ring sides, whose
+    heights differ, and is joined across the gaps between blocks.
+    """
+    vdd = [box for net, box in rails if net == "VDD"] + [straps["VDD"]]
+    reach = TOP_VIA + RAIL_ENCLOSE + TOP_ENCLOSE
+    low = min(b.bottom for b in vdd) - (reach if side < 0 else 0)
+    high = max(b.top for b in vdd) + (reach if side > 0 else 0)
+    band = db.Box(left, low - TOP_ENCLOSE, right, high + TOP_ENCLOSE)
+
+    steps = sorted((box.enlarged(0, TOP_ENCLOSE) for net, box in rails if net == "VSS"), key=lambda b: b.left)
+    outer = min(b.bottom for b in steps) if side < 0 else max(b.top for b in steps)
+    spine = db.Box(outer_left, outer, outer_right, outer - side * TOP_WIDTH)
+
+    # a rail closer to the spine than the least space reaches it
+    reached = []
+    for box in steps:
+        gap = spine.bottom - box.top if side > 0 else box.bottom - spine.top
+        if 0 < gap < TOP_WIDTH:
+            box = db.Box(box.left, min(box.bottom, spine.bottom), box.right, max(box.top, spine.top))
+        reached.append(box)
+    plate = db.Region(spine)
+    for box in reached:
+        plate.insert(box)
+    for a, b in zip(reached, reached[1:]):
+        plate.insert(db.Box(a.right - SUPPLY_BAR, min(a.bottom, b.bottom),
+                            b.left + SUPPLY_BAR, max(a.top, b.top)))
+    plate.merge()
+    clear = band.enlarged(0, TOP_WIDTH)
+    if plate.interacting(db.Region(clear)).count():
+        raise ValueError("the VSS plate reaches the VDD band")
+    return band, plate
 
 
 def cells_under(cell):

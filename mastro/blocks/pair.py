@@ -24,6 +24,11 @@ SHIFT      = 50     # step of a p-device that would close a loop of track orders
 SUPPLY_CLEAR = 800  # supply pin column to any other pin column
 PIN_LAYER  = "Metal4"
 PIN_SPACE  = 1500   # between two pin columns, against their coupling
+RAIL_WIDTH = 1640   # Metal5 supply rail, wide enough for two rows of TopVia1
+STACK_PITCH = 3000  # stacks from the Metal1 supply straps up to the rails
+STACK_COLUMNS = 6
+# stack centre to a Metal4 stub or a supply pin's pads
+STACK_CLEAR = (STACK_COLUMNS * 190 + (STACK_COLUMNS - 1) * 220) // 2 + 50 + 400 + 250
 QUIET      = ("VBN", "VBP", "EN", "ENB", "VCTRL")
 N_MODEL, P_MODEL = "sg13_lv_nmos", "sg13_lv_pmos"
 
@@ -161,7 +166,7 @@ def _supply_column(stubs, near):
 # ----------------------------------------------------------------------------
 
 def pair_block(layout, name, ports, parts, intent, supplies=("VDD", "VSS"), sides=None,
-               match=(), mirror=None, pin_mirror=None, route="pcell"):
+               match=(), mirror=None, pin_mirror=None, route="pcell", wide=()):
     """Draw PARTS as an n-row and a mirrored p-row facing one channel.
 
     The n-sources on VSS go down to the guard ring's lower side and the
@@ -223,7 +228,7 @@ def pair_block(layout, name, ports, parts, intent, supplies=("VDD", "VSS"), side
     bottom = max((t.y for t in below), default=0) + PAD // 2 + CLEAR
     probes = below + [Terminal(net, tx, 0, "above") for net, tx, _ in above]
     channel = plan(probes, bottom, supplies=supplies, quiet=QUIET, match=match,
-                   pins=[p for p in ports if p not in supplies], mirror=mirror)
+                   pins=[p for p in ports if p not in supplies], mirror=mirror, wide=wide)
     top_edge = channel.top + CLEAR + PAD // 2 + reach
     terminals = below + [Terminal(net, tx, top_edge - ty, "above") for net, tx, ty in above]
 
@@ -268,4 +273,26 @@ def pair_block(layout, name, ports, parts, intent, supplies=("VDD", "VSS"), side
                 db.Box(x - 100, y - 100, x + 100, outer.top))
             channel.stubs.append((x, y, outer.top))
             pins.append(Pin(net, PIN_LAYER, db.Box(x - 100, outer.top - 300, x + 100, outer.top)))
-    return Cell(name=name, kcell=cell, pins=pins, intent=intent)
+
+    # Metal5 rails over the tap strip and the ring's lower side
+    rails = []
+    ring_y = outer.bottom + RING_WIDTH // 2
+    for net, y, centre, low, high in ((vdd, strip_y, strip_y, strip.left, strip.right),
+                                      (vss, ring_y, outer.bottom + RAIL_WIDTH // 2, outer.left, outer.right)):
+        if net not in ports:
+            continue
+        rail = db.Box(low, centre - RAIL_WIDTH // 2, high, centre + RAIL_WIDTH // 2)
+        cell.shapes(kit.layer(layout, "Metal5")).insert(rail)
+        rails.append(Pin(net, "Metal5", rail))
+        stacks = 0
+        for x in range(low + STACK_CLEAR, high - STACK_CLEAR + 1, STACK_PITCH // 10):
+            if stacks and x < last + STACK_PITCH:
+                continue
+            if any(abs(x - sx) < STACK_CLEAR and y0 - 200 < y < y1 + 200 for sx, y0, y1 in channel.stubs):
+                continue
+            via_stack(layout, cell, db.Point(kit.snap(x), y), "Metal1", "Metal5",
+                      columns=STACK_COLUMNS, route="own")
+            stacks, last = stacks + 1, x
+        if stacks == 0:
+            raise BlockError(f"{name}: no free column for a {net} stack")
+    return Cell(name=name, kcell=cell, pins=pins, intent=intent, rails=rails)

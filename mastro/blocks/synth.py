@@ -5,7 +5,7 @@
 import klayout.db as db
 
 from mastro import kit
-from mastro.blocks.carrier import STRAP, carrier, leaf
+from mastro.blocks.carrier import STRAP, TOP_ENCLOSE, carrier, leaf, top_vias
 from mastro.blocks.pair import Part, pair_block
 from mastro.cell import Cell, Intent, Pin
 from mastro.primitives.via_stack import via_stack
@@ -172,6 +172,18 @@ def uwb_synth(layout, schematic, banks):
             _box(layout, top, "Metal3", outside, bar.bottom, bar.center().x, bar.top)
             _vias(layout, top, x, bar.center().y, "Metal3", "Metal4", STRAP, bar.height())
 
+    # TopMetal1 over the buffers' rails, fed from the columns
+    for block, trans, side in ((left, left_trans, "left"), (right, right_trans, "right")):
+        for rail in block.rails:
+            box = rail.box.transformed(trans)
+            x = columns[(rail.name, side)]
+            near, far = (x - STRAP // 2, box.right) if side == "left" else (x + STRAP // 2, box.left)
+            band = _box(layout, top, "TopMetal1", near, box.bottom - TOP_ENCLOSE, far, box.top + TOP_ENCLOSE)
+            top_vias(layout, top, box, band)
+            pad = _box(layout, top, "Metal5", x - STRAP // 2, box.bottom, x + STRAP // 2, box.top)
+            _vias(layout, top, x, box.center().y, "Metal4", "Metal5", STRAP, box.height())
+            top_vias(layout, top, pad, band)
+
     # CODE inputs out to the left edge
     pins = []
     code_edge = edge_left - LEG_GAP - LEG_WIDTH
@@ -216,8 +228,8 @@ def uwb_synth(layout, schematic, banks):
         pins.append(Pin(net, "Metal5", db.Box(bus.left, bottom_edge, bus.right, bottom_edge + PIN)))
 
     for net in ("VDD", "VSS", "EN", "VCTRL"):
-        box = min(carrier_pins(net), key=lambda b: b.left)
-        pins.append(Pin(net, "Metal5", box))
+        pin = min((p for p in path.pins if p.name == net), key=lambda p: p.box.left)
+        pins.append(Pin(net, pin.layer, pin.box.transformed(carrier_trans)))
 
     if sorted(p.name for p in pins) != sorted(intent.ports):
         raise ValueError(f"uwb_synth pins {sorted(p.name for p in pins)} differ from its schematic")

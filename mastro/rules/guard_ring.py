@@ -37,6 +37,10 @@ VIA4        = (66, 0)
 METAL5      = (67, 0)
 METAL5_PIN  = (67, 2)
 METAL5_TEXT = (67, 25)
+TOPVIA1     = (125, 0)
+TOPMETAL1   = (126, 0)
+TOPMETAL1_PIN  = (126, 2)
+TOPMETAL1_TEXT = (126, 25)
 
 CONTACT_REACH_UM = 3.0
 
@@ -198,12 +202,13 @@ def _evaluate(gds_path, top, cell, net):
     metal3 = _region(layout, top_cell, METAL3, None) + _region(layout, top_cell, METAL3_PIN, None)
     metal4 = _region(layout, top_cell, METAL4, None) + _region(layout, top_cell, METAL4_PIN, None)
     metal5 = _region(layout, top_cell, METAL5, None) + _region(layout, top_cell, METAL5_PIN, None)
-    metals = [metal1, metal2, metal3, metal4, metal5]
+    top_metal = _region(layout, top_cell, TOPMETAL1, None) + _region(layout, top_cell, TOPMETAL1_PIN, None)
+    metals = [metal1, metal2, metal3, metal4, metal5, top_metal]
     for region in metals:
         region.merge()
-    vias = [_region(layout, top_cell, layer, None) for layer in (VIA1, VIA2, VIA3, VIA4)]
+    vias = [_region(layout, top_cell, layer, None) for layer in (VIA1, VIA2, VIA3, VIA4, TOPVIA1)]
     labels = [_labels(layout, top_cell, layer)
-              for layer in (METAL1_TEXT, METAL2_TEXT, METAL3_TEXT, METAL4_TEXT, METAL5_TEXT)]
+              for layer in (METAL1_TEXT, METAL2_TEXT, METAL3_TEXT, METAL4_TEXT, METAL5_TEXT, TOPMETAL1_TEXT)]
 
     reach = CONTACT_REACH_UM / dbu
     for polygon, holes in guard_rings:

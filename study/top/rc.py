@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# rc.py                             K=5 pulse on the RC and C extractions
+# rc.py                             K=5 pulse on the full and merged extractions
 # ============================================================================
 
 import argparse
@@ -25,7 +25,7 @@ from mastro import spectrum  # noqa: E402
 from mastro.measure import crossings, read_table  # noqa: E402
 
 FOLDER  = ROOT / "build" / "study" / "top" / "rc"
-RC      = FOLDER / "uwb_synth.rc.spice"
+FULL    = FOLDER / "uwb_synth.rc.spice"
 MERGED  = ROOT / "build" / "extracted" / "uwb_synth.merged.spice"
 CHANNEL = 3993.6e6
 PERIOD  = 1 / CHANNEL
@@ -37,8 +37,8 @@ TAIL    = 1.2e-9        # after EN falls
 BITS    = 8
 PORTS   = "vdd 0 en vctrl " + " ".join(f"code{bit}" for bit in reversed(range(BITS))) + " outp outn"
 
-# The two runs may differ by this much before the benches must keep the
-# extracted resistance (architecture, section 5).
+# The merged netlist stands in for the full one only while the two runs
+# differ by less than this.
 LIMITS = {"vpp_v": 0.02, "energy_pj": 0.02, "carrier_ghz": 0.02}
 REJECTION_DB = 0.3
 
@@ -111,18 +111,18 @@ def sources(codes, d):
     return "\n".join(lines), times[-1]
 
 
-def compare(c, rc):
-    """Whether any figure of the RC run moved past its allowance from the C-only run's."""
+def compare(merged, full):
+    """Whether any figure of the full netlist's run moved past its allowance from the merged run's."""
     moved, rows = False, []
     for name, share in LIMITS.items():
-        if not c[name] > 0:
-            raise ValueError(f"{name} of the C-only run is {c[name]}, no figure to compare with")
-        change = rc[name] / c[name] - 1
+        if not merged[name] > 0:
+            raise ValueError(f"{name} of the merged run is {merged[name]}, no figure to compare with")
+        change = full[name] / merged[name] - 1
         moved |= not abs(change) <= share
-        rows.append((name, c[name], rc[name], change * 100, share * 100))
-    change = rc["rejection_db"] - c["rejection_db"]
+        rows.append((name, merged[name], full[name], change * 100, share * 100))
+    change = full["rejection_db"] - merged["rejection_db"]
     moved |= not abs(change) <= REJECTION_DB
-    rows.append(("rejection_db", c["rejection_db"], rc["rejection_db"], change, REJECTION_DB))
+    rows.append(("rejection_db", merged["rejection_db"], full["rejection_db"], change, REJECTION_DB))
     return moved, rows
 
 
@@ -137,8 +137,8 @@ def extract():
     config = FOLDER / "rc.toml"
     config.write_text(CONFIG)
     subprocess.run(["signoff", "extract", str(config.relative_to(ROOT)), "uwb_synth"], cwd=ROOT, check=True)
-    shutil.copy(ROOT / "build" / "extracted" / "uwb_synth.spice", RC)
-    # the C-only extraction and its merge, which that extraction replaced
+    shutil.copy(ROOT / "build" / "extracted" / "uwb_synth.spice", FULL)
+    # the benches' extraction and its merge, which that extraction replaced
     subprocess.run(["make", "--no-print-directory", "pex"], cwd=ROOT, check=True)
 
 
@@ -170,29 +170,29 @@ def simulate(label, netlist, codes, d, control):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="K=5 pulse at tt on signoff's RC extraction "
-                                                 "against the merged C-only one")
-    parser.add_argument("--no-extract", action="store_true", help="reuse the last RC extraction")
+    parser = argparse.ArgumentParser(description="K=5 pulse at tt on signoff's R and C extraction "
+                                                 "against the benches' merged one")
+    parser.add_argument("--no-extract", action="store_true", help="reuse the last full extraction")
     args = parser.parse_args(argv)
-    if not args.no_extract or not RC.exists():
+    if not args.no_extract or not FULL.exists():
         extract()
     codes, d = table_codes()
     control = vctrl()
     with ThreadPoolExecutor(2) as pool:
         jobs = {label: pool.submit(simulate, label, netlist, codes, d, control)
-                for label, netlist in (("c", MERGED), ("rc", RC))}
+                for label, netlist in (("merged", MERGED), ("full", FULL))}
         results = {label: job.result() for label, job in jobs.items()}
 
     print(f"K=5 codes {codes}, VCTRL {control:.4f} V, tt")
-    print(f"{'figure':14s} {'C only':>10s} {'RC':>10s} {'change':>10s} {'allowed':>8s}")
-    moved, rows = compare(results["c"], results["rc"])
+    print(f"{'figure':14s} {'merged':>10s} {'full':>10s} {'change':>10s} {'allowed':>8s}")
+    moved, rows = compare(results["merged"], results["full"])
     for name, c, rc, change, allowed in rows:
         unit = "dB" if name == "rejection_db" else "%"
         print(f"{name:14s} {c:10.4f} {rc:10.4f} {change:9.3f}{unit:>2s} {allowed:6.1f}{unit:>2s}")
-    for label in ("c", "rc"):
+    for label in ("merged", "full"):
         for fault in results[label]["faults"]:
             print(f"# {label}: {fault}")
-    print("the resistance moves a figure past its allowance" if moved else "no figure moves past its allowance")
+    print("the merge moves a figure past its allowance" if moved else "no figure moves past its allowance")
     return 0
 
 
