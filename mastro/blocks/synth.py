@@ -177,7 +177,8 @@ def uwb_synth(layout, schematic, banks):
         for rail in block.rails:
             box = rail.box.transformed(trans)
             x = columns[(rail.name, side)]
-            near, far = (x - STRAP // 2, box.right) if side == "left" else (x + STRAP // 2, box.left)
+            reach = STRAP // 2 + TOP_ENCLOSE
+            near, far = (x - reach, box.right) if side == "left" else (x + reach, box.left)
             band = _box(layout, top, "TopMetal1", near, box.bottom - TOP_ENCLOSE, far, box.top + TOP_ENCLOSE)
             top_vias(layout, top, box, band)
             pad = _box(layout, top, "Metal5", x - STRAP // 2, box.bottom, x + STRAP // 2, box.top)
