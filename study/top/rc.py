@@ -59,6 +59,7 @@ parasitics = "rc"
 # which is acceptable in a study.
 DECK = """* K=5 pulse on the {label} extraction
 .lib cornerMOSlv.lib mos_tt
+.options klu
 .include {netlist}
 .temp 27
 

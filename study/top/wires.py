@@ -70,10 +70,10 @@ def solve(resistors, devices, net):
     index = {node: k for k, node in enumerate(nodes)}
     laplacian = np.zeros((len(nodes), len(nodes)))
     for a, b, r in resistors:
+        if (net_of(a) == net) != (net_of(b) == net):
+            raise WireError(f"resistor between {a} and {b} joins two nets")
         if r >= OPEN_OHM or a not in index or b not in index:
             continue
-        if net_of(b) != net_of(a):
-            raise WireError(f"resistor between {a} and {b} joins two nets")
         i, j = index[a], index[b]
         laplacian[i, i] += 1 / r
         laplacian[j, j] += 1 / r
