@@ -472,9 +472,10 @@ the synthesizer study (doc/synth_study.rst).
        Where Vpp, energy or the carrier moves by more than 2 % or the
        rejection by more than 0.3 dB, the benches' netlist keeps the
        supplies' and the carrier nets' resistance.
-     - ``python study/top/rc.py`` (study, section 6).
-     - Not met. On signoff's RC extraction the pulse's carrier falls from
-       3.993 GHz to 2.330 GHz and its Vpp from 1.234 V to 0.527 V, because
-       the right leg reaches the VDD pin through 37.6 ohm of the carrier's
-       0.8 um supply straps (study, section 6). The supply network must be
-       mended before the benches keep its resistance; neither is built.
+     - Every bench on signoff's R and C extraction; ``python
+       study/top/rc.py`` compares the merged netlist with the full one
+       (study, section 6).
+     - Half met. The benches keep the wiring's resistance, with the supplies
+       on a TopMetal1 network. f_high at ss_hot is 3.83 GHz against
+       4.0 GHz, and the full-code output there falls to 0.40 V
+       (study, section 6).

@@ -17,41 +17,43 @@ tracks above the banks and the buffers joins every buffer output to its
 bank stub, brings the CODE inputs out to the left edge and carries the
 buffers' supplies. The leg outputs leave the carrier at its two ends, run
 under it on 3 um of Metal5 and come down through the channel onto the banks'
-leg buses, so that both legs see the same wire. The supplies come down both
-sides on Metal4 from the carrier's strap joins to the banks' supply bars.
-With ``make pex`` the benches read the top's extraction with each bit's bank
-units and every device's parallel fingers merged.
+leg buses, so that both legs see the same wire. The carrier's supplies run on
+TopMetal1 (section 6). The banks' and buffers' supplies come down both sides
+on Metal4 from the carrier's strap joins to the banks' supply bars, and
+TopMetal1 bands over the buffers' rails are fed from those columns. With
+``make pex`` the benches read the top's R and C extraction with each bit's
+bank units and every device's parallel fingers merged and its resistor
+network folded.
 
-The ports are given in the following table. They carry labels on Metal5 in
-the top cell.
+The ports are given in the following table. VDD and VSS carry labels on
+TopMetal1, the others on Metal5, in the top cell.
 
 ========== ====== ==================================================
 port       dir    place
 ========== ====== ==================================================
-VDD, VSS   supply the carrier's lower straps at its left end
+VDD, VSS   supply the carrier's TopMetal1 bars at its left end
 EN, VCTRL  in     the carrier's left end
 CODE7..0   in     the left edge, one channel track each
 OUTP, OUTN out    the bottom edge, on the banks' output buses
 ========== ====== ==================================================
 
-The cells and their areas are given in the following table, from ``signoff
-run signoff/uwb_synth.toml`` in ``make check`` at commit 4d5779a, where every
-cell passed DRC, LVS and extraction.
+The cells and their areas are given in the following table, from the
+layouts that ``make`` writes at commit 968d7c8, which passed DRC, LVS and
+extraction in ``make check`` at that commit.
 
 ================== ============ ===========
 cell               size um      area um2
 ================== ============ ===========
-uwb_synth          295.7 x 161.1 47627
-carrier            287.3 x 69.9  20075
+uwb_synth          301.2 x 162.4 48929
+carrier            292.8 x 71.2  20859
 dca8               105.8 x 68.4  7234
 code_buffers_left  72.5 x 41.2   2989
 code_buffers_right 72.5 x 41.3   2997
 ================== ============ ===========
 
-The top meets the area stretch row (50000 um2). About 5700 um2 lies free under
-and beside the buffer blocks, where the banks are taller than the buffers, and
-is kept for the on-die decoupling of architecture section 2.6. The 200 pF to
-500 pF found there need more area than that, which is not drawn yet.
+The top meets the area stretch row (50000 um2). The on-die decoupling of
+architecture section 2.6 needs 200 pF or more, far more area than lies free
+in the top, and is not drawn.
 
 2  Code buffers
 ===============
@@ -194,7 +196,22 @@ codes are every power of two with its major-carry partner, the codes that
 interpolate between them, 191 and the table's codes, rising from 0, then 255
 to 0 and back. ``python study/top/curve.py`` runs the bench at the three
 corners and writes benches/dca_curve.toml. The figures below are from its
-run at commit 028c2ef.
+run at commit 028c2ef, on the C-only extraction that the benches read then,
+and the code table of benches/codes.toml is derived from them. On the R and
+C extraction the bench reads the figures given in the following table, from
+``make check`` at commit 968d7c8. The table is not measured again, because
+at ss_hot the trim cannot reach the channel (the f_high row).
+
+======== ========= ========= ========= ========= ======= ========
+corner   carrier   code 0    code 114  code 255  falls   skew ps
+======== ========= ========= ========= ========= ======= ========
+tt       3.990     0.269     0.676     0.835     6       106.6
+ss_hot   3.868     0.165     0.312     0.397     13      125.7
+ff_cold  3.976     0.320     0.988     1.141     2       94.5
+======== ========= ========= ========= ========= ======= ========
+
+The carrier is in GHz and the codes' outputs in V peak-to-peak. At ss_hot
+the trim does not reach the channel and ends at 3.868 GHz.
 
 The carrier at each corner is given in the following table.
 
@@ -290,45 +307,77 @@ ring sets the frequency, and the phase buffers, the doubler and the chains
 keep the legs' load away from it. The leg-gate duties at the top of the
 range differ by 0.02 to 0.04 points between the two.
 
-6  Supply and wire resistance
-=============================
+6  Supply network and wire resistance
+====================================
 
-The benches read a netlist with capacitance only and an ideal supply at the
-pins. ``python study/top/rc.py`` extracts the whole top with
-``parasitics = "rc"`` through signoff (20330 resistors, every bank unit its
-own device), and runs the same K=5 pulse at tt on it and on the merged C-only
-netlist. The pulse holds the committed codes for D = 3 periods each from 4 ns,
-timed once from ideal sources, with EN from 0.2 ns to one period after the
-last sample and VCTRL at the tt trim of the curve bench. Its figures are read
-from the first code to one period after EN falls, so that the carrier let
-through at code 0 before it stays out of both runs alike, and the energy from
-the run's start, 0.2 ns before EN, to 1 ns after EN falls. The figures are
-given in the following table, from the run at commit 028c2ef.
+Every block carries Metal5 rails over its n-well tap strip and over its
+ring's lower side, stitched down to the Metal1 straps every 3 um by stacks
+of six cuts a level. Over each row of the carrier a TopMetal1 band joins the
+VDD rails and the carrier's Metal5 VDD strap, and a TopMetal1 plate beyond it
+joins the VSS rails, stepping with the blocks' heights. Bars at both ends of
+the carrier join the two rows, and TopVia1 grids join TopMetal1 to every
+rail and strap under it. The VDD and VSS ports lie on the left bars. The
+ring's starved nets, the nets of the phase buffers and legs and the
+carrier's leg outputs run on 640 nm tracks with two vias a stub, fingers of
+4 um and more take Via1 along their drain strips, and the
+chains' last two stages are drawn as two devices each, so that each half has
+its own gate contact.
+
+The benches read signoff's R and C extraction of the carrier and of the top
+(``parasitics = "rc"``). ``make pex`` merges the fingers of each device, and
+each bit's bank units, by the nets of their terminals, joining the pieces of
+each terminal, and then folds the resistor network exactly (parallel,
+series and dangling pieces). The simulations use the KLU solver. The
+resistance from a net's own node to its device terminals (1 um wide and
+more) is given in the following table, from ``python study/top/wires.py`` on
+the extractions of ``make pex`` at commit 968d7c8, in ohm. A net's own node
+is the piece that Magic names after the net, and the last column joins all
+the terminals, as a device's parallel fingers act.
+
+==========  ==========================================  ========  ========  ========
+cell        net                                         median    worst     joined
+==========  ==========================================  ========  ========  ========
+carrier     VDD from its pin                            6.19      8.79      0.31
+carrier     VSS from its pin                            6.10      9.11      0.72
+carrier     LP from its pin to the leg                  36.45     40.91     22.45
+uwb_synth   VDD from its pin                            6.80      24.64     0.31
+uwb_synth   VSS from its pin                            5.98      9.04      0.69
+uwb_synth   C6 from its own node to its driver          169.04    171.99    163.26
+uwb_synth   LP from its own node to the leg             89.72     94.18     75.73
+==========  ==========================================  ========  ========  ========
+
+Between the starving devices and the inverters of a ring stage each starved
+net carries 25 ohm to 31 ohm (``--split 5`` on the twelve starved nets read,
+eight of stage 0 and four of stage 1). The worst VDD terminal of the top is in
+the code buffers, which reach the pin through the carrier's strap joins and
+the Metal4 columns. LP keeps 75.7 ohm between the legs and a bank unit (the
+net's own node), in series with the 100 ohm load, which costs the full-code
+output at ss_hot (section 3). The code lines keep about 165 ohm between their
+drivers and a bank unit; that they set the code skew of section 2 is likely
+but was not separated by a run.
+
+The merged netlist stands in for the full extraction (22684 resistors and
+2468 devices against 8977 and 273). ``python study/top/rc.py`` runs the same
+K=5 pulse at tt on both, timed once from ideal sources, with VCTRL at the tt
+trim of benches/dca_curve.toml. Its figures are given in the following table,
+from the run at commit 0d1a6be (the design of commit 968d7c8).
 
 ============  ========  ========  ==========  =========
-figure        C only    RC        change      allowed
+figure        merged    full      change      allowed
 ============  ========  ========  ==========  =========
-vpp_v         1.2342    0.5270    -57.3 %     2 %
-energy_pj     142.11    78.48     -44.8 %     2 %
-carrier_ghz   3.9927    2.3300    -41.6 %     2 %
-rejection_db  22.70     refused               0.3 dB
+vpp_v         0.8335    0.8237    -1.18 %     2 %
+energy_pj     118.09    118.07    -0.01 %     2 %
+carrier_ghz   3.4924    3.4846    -0.22 %     2 %
+rejection_db  refused   refused               0.3 dB
 ============  ========  ========  ==========  =========
 
-On the RC extraction the pulse is no pulse: its carrier lies 41.8 % below
-the channel and it holds 11 alternating periods, not 15. The supply network
-causes it. The VDD pin sits at the carrier's left end, and the carrier's
-supply straps are 0.8 um of Metal5 along its whole 287 um, so the PMOS of the
-right leg reaches the pin through 37.6 ohm and the bias's VBN devices reach
-the VSS pin through 13.5 ohm (a resistance solve on the extracted network
-alone). About 10 mA flows in each leg at the high codes. A second label on
-the straps' right ends left the network as it was (the same 37.6 ohm in the
-solve on its extraction). The resistance therefore moves every figure far past its
-allowance, and the plan's rule that the benches then keep the extracted
-resistance of the supplies and the carrier nets would sign off a carrier at
-2.3 GHz. The supply network has to be mended first: wider straps in the
-carrier, or a mesh over it, and rails that feed both ends from the top's
-pins. Neither is drawn yet, and the pulse rows stand in signoff/pending with
-this reason.
+No figure moves past its allowance. The table's trim, 0.6137 V, was measured
+on the C-only extraction, and on the R and C extraction it puts the carrier
+at 3.49 GHz, 12.9 % below the channel, so both pulses are refused and the
+rejection is not compared.
+
+Every figure and the code table assume a stiff supply at the pins, as the
+benches drive VDD and VSS from ideal sources.
 
 7  Leakage
 ==========

@@ -89,3 +89,11 @@ def test_garbled_resistor_fails(tmp_path, line):
 
 def test_missing_file_fails(tmp_path):
     assert wires.main([str(tmp_path / "none.spice"), "OUT"]) == 2
+
+
+def test_terminals_joined_act_in_parallel(tmp_path):
+    body = ("R1 OUT OUT__a 1\nR2 OUT__a OUT__t1 4\nR3 OUT__a OUT__t2 4\n"
+            + device("X1", "OUT__t1") + device("X2", "OUT__t2"))
+    resistors, devices, _ = wires.read(netlist(tmp_path, body))
+    assert wires.together(resistors, devices, "OUT") == pytest.approx(3.0)
+    assert wires.solve(resistors, devices, "OUT")[0][0] == pytest.approx(5.0)

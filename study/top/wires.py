@@ -58,48 +58,68 @@ def read(path):
     return resistors, devices, ports
 
 
+def _network(resistors, net, label=None):
+    """Nodes of NET, each node of a LABEL group taken as one, and their Laplacian."""
+    label = label or {}
+    for a, b, _ in resistors:
+        if (net_of(a) == net) != (net_of(b) == net):
+            raise WireError(f"resistor between {a} and {b} joins two nets")
+    inside = [(label.get(a, a), label.get(b, b), r) for a, b, r in resistors
+              if r < OPEN_OHM and net_of(a) == net]
+    nodes = sorted({node for a, b, _ in inside for node in (a, b)})
+    index = {node: k for k, node in enumerate(nodes)}
+    laplacian = np.zeros((len(nodes), len(nodes)))
+    for a, b, r in inside:
+        i, j = index[a], index[b]
+        if i == j:
+            continue
+        laplacian[i, i] += 1 / r
+        laplacian[j, j] += 1 / r
+        laplacian[i, j] -= 1 / r
+        laplacian[j, i] -= 1 / r
+    return index, laplacian
+
+
+def _resistance(index, laplacian, ground, nodes):
+    """Effective resistance from GROUND to each of NODES."""
+    keep = [k for k in range(len(index)) if k != index[ground]]
+    inverse = np.linalg.pinv(laplacian[np.ix_(keep, keep)]) if keep else np.zeros((0, 0))
+    position = {k: p for p, k in enumerate(keep)}
+    return [float(inverse[position[index[node]], position[index[node]]]) for node in nodes]
+
+
+def _terminals(devices, net, wider=LEAST_W_UM, narrower=math.inf):
+    return [(name, role, node) for name, nodes, width in devices if wider <= width < narrower
+            for role, node in zip("dgs", nodes[:3]) if net_of(node) == net]
+
+
 def solve(resistors, devices, net):
     """Effective resistance from NET's own node to every device terminal on it.
 
     Returns [(ohm, device, terminal)], largest first. A net without its own
     node, or with a terminal that no resistor reaches, fails.
     """
-    nodes = sorted({node for a, b, r in resistors if r < OPEN_OHM for node in (a, b) if net_of(node) == net})
-    if net not in nodes:
+    index, laplacian = _network(resistors, net)
+    if net not in index:
         raise WireError(f"net {net} has no node of its own among the resistors")
-    index = {node: k for k, node in enumerate(nodes)}
-    laplacian = np.zeros((len(nodes), len(nodes)))
-    for a, b, r in resistors:
-        if (net_of(a) == net) != (net_of(b) == net):
-            raise WireError(f"resistor between {a} and {b} joins two nets")
-        if r >= OPEN_OHM or a not in index or b not in index:
-            continue
-        i, j = index[a], index[b]
-        laplacian[i, i] += 1 / r
-        laplacian[j, j] += 1 / r
-        laplacian[i, j] -= 1 / r
-        laplacian[j, i] -= 1 / r
-    keep = [k for k in range(len(nodes)) if k != index[net]]
-    inverse = np.linalg.pinv(laplacian[np.ix_(keep, keep)]) if keep else np.zeros((0, 0))
-    position = {k: p for p, k in enumerate(keep)}
-
-    found = []
-    for name, terminals, width in devices:
-        if width < LEAST_W_UM:
-            continue
-        for role, node in zip("dgs", terminals[:3]):
-            if net_of(node) != net:
-                continue
-            if node == net:
-                found.append((0.0, name, role))
-            elif node in index:
-                k = position[index[node]]
-                found.append((float(inverse[k, k]), name, role))
-            else:
-                raise WireError(f"terminal {node} of {name} is reached by no resistor")
-    if not found:
+    terminals = _terminals(devices, net)
+    if not terminals:
         raise WireError(f"net {net} has no device terminal")
-    return sorted(found, reverse=True)
+    for name, _, node in terminals:
+        if node not in index:
+            raise WireError(f"terminal {node} of {name} is reached by no resistor")
+    ohms = _resistance(index, laplacian, net, [node for _, _, node in terminals])
+    return sorted(((ohm, name, role) for ohm, (name, role, _) in zip(ohms, terminals)), reverse=True)
+
+
+def together(resistors, devices, net):
+    """Effective resistance from NET's own node to all its device terminals joined, as parallel fingers act."""
+    solve(resistors, devices, net)
+    terminals = {node for _, _, node in _terminals(devices, net)}
+    if net in terminals:
+        return 0.0
+    index, laplacian = _network(resistors, net, {node: "terminals" for node in terminals})
+    return _resistance(index, laplacian, net, ["terminals"])[0]
 
 
 def between(resistors, devices, net, split_um):
@@ -108,35 +128,16 @@ def between(resistors, devices, net, split_um):
     Each group's terminals are joined, as the fingers of one device act in
     parallel. Either group empty, or no resistor path, fails.
     """
-    groups = ({node for name, terminals, width in devices if width >= split_um
-               for node in terminals[:3] if net_of(node) == net},
-              {node for name, terminals, width in devices if LEAST_W_UM <= width < split_um
-               for node in terminals[:3] if net_of(node) == net})
-    if not all(groups):
+    wide = {node for _, _, node in _terminals(devices, net, split_um)}
+    narrow = {node for _, _, node in _terminals(devices, net, LEAST_W_UM, split_um)}
+    if not wide or not narrow:
         raise WireError(f"net {net}: no terminal on one side of {split_um} um")
-    if groups[0] & groups[1]:
+    if wide & narrow:
         return 0.0
-    label = {node: "wide" for node in groups[0]} | {node: "narrow" for node in groups[1]}
-    nodes = sorted({label.get(node, node) for a, b, r in resistors if r < OPEN_OHM
-                    for node in (a, b) if net_of(node) == net})
-    if "wide" not in nodes or "narrow" not in nodes:
+    index, laplacian = _network(resistors, net, {node: "wide" for node in wide} | {node: "narrow" for node in narrow})
+    if "wide" not in index or "narrow" not in index:
         raise WireError(f"net {net}: a terminal group is reached by no resistor")
-    index = {node: k for k, node in enumerate(nodes)}
-    laplacian = np.zeros((len(nodes), len(nodes)))
-    for a, b, r in resistors:
-        if r >= OPEN_OHM or net_of(a) != net or net_of(b) != net:
-            continue
-        i, j = index[label.get(a, a)], index[label.get(b, b)]
-        if i == j:
-            continue
-        laplacian[i, i] += 1 / r
-        laplacian[j, j] += 1 / r
-        laplacian[i, j] -= 1 / r
-        laplacian[j, i] -= 1 / r
-    keep = [k for k in range(len(nodes)) if k != index["narrow"]]
-    inverse = np.linalg.pinv(laplacian[np.ix_(keep, keep)])
-    k = keep.index(index["wide"])
-    return float(inverse[k, k])
+    return _resistance(index, laplacian, "narrow", ["wide"])[0]
 
 
 def main(argv=None):
@@ -157,7 +158,7 @@ def main(argv=None):
             values = [ohm for ohm, _, _ in found]
             ohm, name, role = found[0]
             print(f"{net:14s} worst {ohm:8.2f} ohm ({name} {role})  median {np.median(values):8.2f} ohm  "
-                  f"terminals {len(found)}")
+                  f"all joined {together(resistors, devices, net):8.2f} ohm  terminals {len(found)}")
     except WireError as error:
         print(f"wires: ERROR {error}", file=sys.stderr)
         return 2

@@ -91,7 +91,8 @@ deck.
 
 The pulse benches take their envelope codes from benches/codes.toml, which
 benches/codes.py generates (`make codes`) from the DCA's transfer curve
-measured at tt on the whole top's extraction (benches/dca_curve.toml). That
+measured at tt on the whole top's C-only extraction (benches/dca_curve.toml,
+not measured again on the R and C extraction; doc/synth_study.rst, section 3). That
 table is written by `python study/top/curve.py` from the dca_curve bench at the
 three sign-off corners, and the bench's deck by `python benches/dca_curve.py`.
 The build never regenerates any of them, so a fault build runs the committed
@@ -105,8 +106,11 @@ n-row on the substrate ring's lower side and the p-row under an n-well tap
 strip, so that both supplies run as straps beside their rows. The carrier
 places its blocks in two such rows about a channel of Metal5 tracks, with the
 ring in the middle of the lower row and the doubler above it, each side the
-mirror image of the other. The benches run on the carrier's extraction with
-its parallel fingers merged (`make pex`). `make crossings` runs the carrier's
+mirror image of the other. Every block carries Metal5 supply rails, and the
+carrier lays a TopMetal1 band and plate over each row, which its VDD and VSS
+ports sit on. The benches run on the carrier's and the top's R and C
+extractions with their parallel fingers merged and their resistor networks
+folded (`make pex`), on ngspice's KLU solver. `make crossings` runs the carrier's
 benches at the sign-off corners and at eight crossings of the specification's
 ranges (signoff/crossings.toml), outside CI; its table is in
 doc/carrier_study.rst, section 13.5. The DCA's banks are tiled by the array
