@@ -37,6 +37,11 @@ CODE7..0   in     the left edge, one channel track each
 OUTP, OUTN out    the bottom edge, on the banks' output buses
 ========== ====== ==================================================
 
+The outputs drive 100 ohm between OUTP and OUTN (two 50 ohm in series,
+midpoint open) with 150 fF from each to VSS. Every figure and the code table
+are for this load; with 50 ohm from each output to VSS the amplitude row
+fails at ss_hot.
+
 The cells and their areas are given in the following table, from the
 layouts that ``make`` writes at commit 968d7c8, which passed DRC, LVS and
 extraction in ``make check`` at that commit.
@@ -52,8 +57,9 @@ code_buffers_right 72.5 x 41.3   2997
 ================== ============ ===========
 
 The top meets the area stretch row (50000 um2). The on-die decoupling of
-architecture section 2.6 needs 200 pF or more, far more area than lies free
-in the top, and is not drawn.
+architecture section 2.6 is not drawn. 200 pF undamped does not suffice
+(section 6), and what it needs takes far more area than lies free in the
+top.
 
 2  Code buffers
 ===============
@@ -376,8 +382,11 @@ on the C-only extraction, and on the R and C extraction it puts the carrier
 at 3.49 GHz, 12.9 % below the channel, so both pulses are refused and the
 rejection is not compared.
 
-Every figure and the code table assume a stiff supply at the pins, as the
-benches drive VDD and VSS from ideal sources.
+The benches drive VDD and VSS from ideal sources at the pins. Every figure
+holds for a stiff supply at the pins. The carrier's frequency follows VDD,
+so a supply through bond wires, without on-die decoupling that keeps their
+resonance away from the pulse, fails the rejection row; 200 pF undamped does
+not suffice, and the decoupling is not drawn (section 1).
 
 7  Leakage
 ==========
