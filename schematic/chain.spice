@@ -42,6 +42,9 @@ XM13 F3   EN   VDD  VDD sg13_lv_pmos w=0.5u   l=0.13u ng=1  m=1
 XM14 F4   EN   VDD  VDD sg13_lv_pmos w=0.5u   l=0.13u ng=1  m=1
 
 * stages 5 and 6
+* Each is drawn as two devices, so that each half has its own gate contact;
+* on the R and C extraction the single contact kept the leg gates under 90 %
+* of VDD at the ring's top speed at ff_cold.
 XM15 N5   N4   VDD  VDD sg13_lv_pmos w=20.04u l=0.13u ng=12 m=1
 XM16 N5   N4   VSS  VSS sg13_lv_nmos w=8.7u   l=0.13u ng=6  m=1
 XM19 N5   N4   VDD  VDD sg13_lv_pmos w=20.04u l=0.13u ng=12 m=1

@@ -10,7 +10,7 @@ from mastro import kit
 from mastro.cell import Cell, Pin
 from mastro.primitives.mos import CONTACT_ROW, mos
 from mastro.primitives.taps import RING_WIDTH, guard_ring, tap_strip
-from mastro.primitives.via_stack import via_stack
+from mastro.primitives.via_stack import ENCLOSE, VIA, via_stack
 from mastro.route import COLUMN, PAD, RouteError, Terminal, draw, plan
 
 DEVICE_GAP = 720    # gate contact centre to the next device's active
@@ -27,8 +27,9 @@ PIN_SPACE  = 1500   # between two pin columns, against their coupling
 RAIL_WIDTH = 1640   # Metal5 supply rail, wide enough for two rows of TopVia1
 STACK_PITCH = 3000  # stacks from the Metal1 supply straps up to the rails
 STACK_COLUMNS = 6
-# stack centre to a Metal4 stub or a supply pin's pads
-STACK_CLEAR = (STACK_COLUMNS * 190 + (STACK_COLUMNS - 1) * 220) // 2 + 50 + 400 + 250
+# stack centre to a Metal4 stub or a supply pin's pads: the stack's half,
+# a pin pad's half (400) and a space
+STACK_CLEAR = (STACK_COLUMNS * VIA + (STACK_COLUMNS - 1) * kit.RULES["via_space"]) // 2 + ENCLOSE + 400 + 250
 QUIET      = ("VBN", "VBP", "EN", "ENB", "VCTRL")
 N_MODEL, P_MODEL = "sg13_lv_nmos", "sg13_lv_pmos"
 

@@ -24,7 +24,7 @@ DRAIN_Y  = 650      # Metal2 drain strap centre
 SOURCE_Y = 1100     # Metal1 source strap centre
 STRAP    = 200      # strap width
 VIA_PITCH = 410     # Via1 along a drain strip
-LONG_FINGER = 4000  # a finger this long gets them along its whole strip
+LONG_FINGER = 4000  # least finger that takes them along its whole strip
 
 
 class DeviceError(ValueError):
@@ -192,13 +192,12 @@ def mos(layout, model, w, l, ng, rail=None, route="pcell"):
         cell.shapes(metal2).insert(db.Box(x - 100, active.top - 200, x + 100, active.top + DRAIN_Y))
 
         # a long finger's drain current leaves along its whole strip
-        via = kit.RULES["via_size"] // 2
-        lowest = active.top - 105 - VIA_PITCH
-        while lowest >= active.bottom + 105 + VIA_PITCH // 2 and finger >= LONG_FINGER:
-            cell.shapes(kit.layer(layout, "Via1")).insert(db.Box(x - via, lowest - via, x + via, lowest + via))
-            lowest -= VIA_PITCH
-        if lowest < active.top - 105 - VIA_PITCH:
-            bottom = lowest + VIA_PITCH - via - 50
+        if finger >= LONG_FINGER:
+            via = kit.RULES["via_size"] // 2
+            centres = range(active.top - 105 - VIA_PITCH, active.bottom + 105 + VIA_PITCH // 2 - 1, -VIA_PITCH)
+            for y in centres:
+                cell.shapes(kit.layer(layout, "Via1")).insert(db.Box(x - via, y - via, x + via, y + via))
+            bottom = centres[-1] - via - 50
             cell.shapes(metal1).insert(db.Box(x - 145, bottom, x + 145, active.top))
             cell.shapes(metal2).insert(db.Box(x - 145, bottom, x + 145, active.top - 200))
     drain_y = active.top + DRAIN_Y
