@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from dca_curve import HOLD, sequence, step_times  # noqa: E402
+from mastro import spectrum  # noqa: E402
 from mastro.measure import MeasureError, crossings, line_skew, read_table  # noqa: E402
 
 BITS    = 8
@@ -55,6 +56,25 @@ def curve(table, codes):
     return np.array(vpp), np.array(frequency)
 
 
+def full_code(table, codes):
+    """Least differential peak-to-peak (spectrum.vpp_diff, as the amplitude row reads it) over the
+    last whole carrier periods of each hold of code 255."""
+    t = table["time"]
+    out = table["v(outp)"] - table["v(outn)"]
+    legs = table["v(xdut.lp)"] - table["v(xdut.ln)"]
+    starts = [step_times(codes)[0] - HOLD] + step_times(codes)
+    found = []
+    for start, code in zip(starts, codes):
+        if code != 255:
+            continue
+        edges = carrier(t, legs, start, start + HOLD - MARGIN)[-(PERIODS + 1):]
+        window = (t >= edges[0]) & (t <= edges[-1])
+        found.append(spectrum.vpp_diff(t[window], out[window]))
+    if not found:
+        raise MeasureError("the code list never holds code 255")
+    return min(found)
+
+
 def falls(rising, vpp):
     """Steps of the RISING code list at which the output VPP (code -> V) does not rise."""
     return sum(1 for a, b in zip(rising, rising[1:]) if not vpp[b] > vpp[a])
@@ -90,6 +110,7 @@ def main():
     print(f"carrier_ghz = {np.median(frequency) / 1e9:.5f}")
     for code in rising:
         print(f"vpp_c{code} = {first[code]:.5f}")
+    print(f"vpp_full = {full_code(table, codes):.5f}")
     print(f"falls = {falls(rising, first)}")
     print(f"repeat_pct = {repeat * 100:.4f}")
     print(f"skew_ps = {worst[0] * 1e12:.2f}")

@@ -57,6 +57,7 @@ class Cell:
     subcells: list = field(default_factory=list)   # Cells this one instantiates
     abut: int = 0                   # column pitch at which copies abut, nm; 0 for none
     rails: list = field(default_factory=list)      # Pins of Metal5 supply rails, unlabelled
+    exits: dict = field(default_factory=dict)      # net -> side whose track leaves by the cell's side
 
     @property
     def layout(self):

@@ -113,6 +113,33 @@ def test_curve_fails_without_carrier():
         post.curve(table, codes)
 
 
+def test_full_code_reads_raw_peak_to_peak():
+    # a sine of 1.2 V peak-to-peak at code 255: the raw figure, not the component's
+    codes = [0, 1, 2, 255, 0, 255]
+    vpp = [0.3, 0.4, 0.5, 1.2, 0.3, 1.2]
+    assert post.full_code(_table(codes, vpp), codes) == pytest.approx(1.2, rel=2e-3)
+
+
+def test_full_code_reads_the_smaller_excursion_twice():
+    # 0.1 V of offset on a 1.2 V sine: 2 x 0.5 V, as the amplitude row reads a pulse
+    codes = [0, 1, 2, 255, 0, 255]
+    table = _table(codes, [0.3, 0.4, 0.5, 1.2, 0.3, 1.2])
+    table["v(outp)"] = table["v(outp)"] + 0.1
+    assert post.full_code(table, codes) == pytest.approx(1.0, rel=2e-3)
+
+
+def test_full_code_takes_the_lesser_hold_in_both_orders():
+    codes = [0, 1, 2, 255, 0, 255]
+    assert post.full_code(_table(codes, [0.3, 0.4, 0.5, 0.49, 0.3, 0.52]), codes) == pytest.approx(0.49, rel=2e-3)
+    assert post.full_code(_table(codes, [0.3, 0.4, 0.5, 0.52, 0.3, 0.49]), codes) == pytest.approx(0.49, rel=2e-3)
+
+
+def test_full_code_refuses_a_list_without_code_255():
+    codes = [0, 1, 2, 3]
+    with pytest.raises(MeasureError, match="255"):
+        post.full_code(_table(codes, [0.3, 0.4, 0.5, 0.6]), codes)
+
+
 def test_falls_counted_both_orders():
     assert post.falls([0, 1, 2], {0: 0.3, 1: 0.2, 2: 0.4}) == 1
     assert post.falls([0, 1, 2], {0: 0.2, 1: 0.3, 2: 0.4}) == 0

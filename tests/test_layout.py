@@ -15,7 +15,7 @@ from mastro.rules.guard_ring import check
 REPO = Path(__file__).resolve().parents[1]
 CELLS = ("uwb_synth", "carrier", "carrier_bias", "quad_ring", "phase_buffer", "doubler",
          "chain", "leg")
-PIN_LAYERS = ("Metal4", "Metal5", "TopMetal1")
+PIN_LAYERS = ("Metal3", "Metal4", "Metal5", "TopMetal1")
 
 
 @pytest.fixture(scope="module")

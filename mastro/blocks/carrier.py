@@ -11,7 +11,7 @@ from mastro.blocks.pair import QUIET, Part, flatten, pair_block
 from mastro.cell import Cell, Intent, Pin
 from mastro.netlist import read_leaf
 from mastro.primitives.delay_cell import STAGE_ORDER
-from mastro.primitives.via_stack import via_stack
+from mastro.primitives.via_stack import via_array, via_stack
 from mastro.route import Terminal, draw, plan
 
 BLOCK_GAP = 1000
@@ -27,6 +27,10 @@ TOP_VIA    = 420    # TopVia1 size and space
 TOP_ENCLOSE = 420   # TopMetal1 around TopVia1
 RAIL_ENCLOSE = 100  # Metal5 around TopVia1
 SUPPLY_BAR = 2000   # TopMetal1 bars joining the rows at the ends
+
+# the leg outputs from the legs' sides to the cell's ends
+EXIT_PAD   = 2400   # height of the Metal3 to Metal5 pad about the leg's track
+EXIT_SPACE = 600    # pad to a Metal5 supply rail
 
 RING_NODES = ("I", "IB", "Q", "QB")
 STARVED    = ("HM1", "HM2", "HL1", "HL2", "LM1", "LM2", "LL1", "LL2")
@@ -69,7 +73,7 @@ UPPER = (("XBIAS", False), ("XBIB", True), ("XBI", True), ("XDBL", False), ("XBQ
          ("XBQB", False))
 CENTRE = ("XRING", "XRING", "XDBL")   # the doubler is centred over the ring
 
-PIN_SIDES = {"VCTRL": "left", "EN": "left", "LP": "left", "LN": "right"}
+PIN_SIDES = {"VCTRL": "left", "EN": "left"}
 SUPPLIES  = ("VDD", "VSS")
 
 
@@ -77,7 +81,7 @@ def leaf(schematic, name):
     return read_leaf(pathlib.Path(schematic) / f"{name}.spice", name)
 
 
-def leaf_block(layout, schematic, name, sides=None, match=(), wide=(), narrow=()):
+def leaf_block(layout, schematic, name, sides=None, match=(), wide=(), narrow=(), exits=None):
     """A leaf schematic as one block; WIDE is a list of nets or True for all but NARROW and the quiet ones."""
     intent = leaf(schematic, name)
     nets = [] if wide is True else list(wide)
@@ -86,7 +90,7 @@ def leaf_block(layout, schematic, name, sides=None, match=(), wide=(), narrow=()
         nets = sorted({net for device in flatten(part, SUPPLIES) for net in (device["d"], device["g"], device["s"])}
                       - set(SUPPLIES) - set(QUIET) - set(narrow))
     cell = pair_block(layout, name, intent.ports, [Part("X0", intent, intent.ports)], intent,
-                      sides=sides, match=match, wide=nets)
+                      sides=sides, match=match, wide=nets, exits=exits)
     cell.leaf = True
     return cell
 
@@ -136,8 +140,9 @@ def carrier(layout, schematic):
         "phase_buffer": leaf_block(layout, schematic, "phase_buffer",
                                    sides={"IN": "left", "OUT": "right"}, wide=True, narrow=("IN",)),
         "doubler": doubler(layout, schematic),
-        "chain": leaf_block(layout, schematic, "chain", sides={"IN": "left", "OUT": "right"}),
-        "leg": leaf_block(layout, schematic, "leg", sides={"G": "left", "OUT": "right"}, wide=True),
+        "chain": leaf_block(layout, schematic, "chain", sides={"IN": "left", "OUT": "right"},
+                            wide=["IN", "OUT", "X0.F3", "X0.F4"]),
+        "leg": leaf_block(layout, schematic, "leg", sides={"G": "left"}, wide=True, exits={"OUT": "right"}),
     }
     instances = {i.name: i for i in intent.instances}
     planned = sorted(name for name, _ in LOWER + UPPER)
@@ -186,6 +191,8 @@ def carrier(layout, schematic):
             upper = places[name][2]
             trans = transform(name, channel_top)
             for pin in block.pins:
+                if pin.name in block.exits:
+                    continue
                 box = pin.box.transformed(trans)
                 if upper:
                     found.append(Terminal(nets[pin.name], box.center().x, box.bottom + 100, "above"))
@@ -198,8 +205,11 @@ def carrier(layout, schematic):
     lower_straps = {"VDD": EDGE + STRAP // 2, "VSS": EDGE + STRAP + STRAP_SPACE + STRAP // 2}
     bottom = lower_straps["VSS"] + STRAP // 2 + STRAP_SPACE
     signals = [t for t in terminals(0) if t.net not in SUPPLIES]
-    channel = plan(signals, bottom, quiet=QUIET, pins=[p for p in intent.ports if p not in SUPPLIES],
-                   match=MATCHED, mirror=pairs(MIRROR_PAIRS), wide=("LP", "LN"))
+    exits = leg_exits(blocks, instances)
+    exit_nets = [net for net, _ in exits.values()]
+    channel = plan(signals, bottom, quiet=QUIET,
+                   pins=[p for p in intent.ports if p not in SUPPLIES and p not in exit_nets],
+                   match=MATCHED, mirror=pairs(MIRROR_PAIRS), wide=("GP", "GN"))
     upper_straps = {"VSS": channel.top + STRAP_SPACE + STRAP // 2}
     upper_straps["VDD"] = upper_straps["VSS"] + STRAP + STRAP_SPACE
     channel_top = upper_straps["VDD"] + STRAP // 2 + EDGE
@@ -223,7 +233,7 @@ def carrier(layout, schematic):
                 top.shapes(stub).insert(db.Box(t.x - 100, min(t.y, y) - 100, t.x + 100, max(t.y, y) + 100))
                 via_stack(layout, top, db.Point(t.x, y), *LAYERS)
         # lower and upper straps joined beyond the blocks' ends
-        for x in (left + (STRAP if net == "VDD" else 3 * STRAP), right - (STRAP if net == "VDD" else 3 * STRAP)):
+        for x in strap_joins(left, right, net):
             top.shapes(stub).insert(db.Box(x - STRAP // 2, lower_straps[net] - STRAP // 2,
                                            x + STRAP // 2, upper_straps[net] + STRAP // 2))
             for y in (lower_straps[net], upper_straps[net]):
@@ -265,11 +275,20 @@ def carrier(layout, schematic):
         for rail in under:
             top_vias(layout, top, rail, metal_region)
 
-    # ports at the ends of their tracks or straps, on the cell's sides
+    # ports at the ends of their tracks or straps, on the cell's sides, and
+    # the leg outputs out from the legs' sides to the cell's ends
     box = top.bbox()
     metal = kit.layer(layout, LAYERS[1])
     pins = []
+    for name, (net, pin) in exits.items():
+        block = blocks[instances[name].cell]
+        trans = transform(name, channel_top)
+        rails = [rail.box.transformed(trans) for rail in block.rails]
+        joins = [x for supply in SUPPLIES for x in strap_joins(left, right, supply)]
+        pins.append(exit_pad(layout, top, net, pin.box.transformed(trans), box, rails, joins))
     for net in intent.ports:
+        if net in exit_nets:
+            continue
         if net in SUPPLIES:
             for bar in bars[net]:
                 y = kit.snap(channel.bottom + channel.top) // 2
@@ -290,6 +309,58 @@ def carrier(layout, schematic):
     cell = Cell(name="carrier", kcell=top, pins=pins, intent=intent, leaf=True)
     cell.subcells = list(blocks.values())
     return cell
+
+
+def strap_joins(left, right, net):
+    """Centres of the Metal4 joins of NET's lower and upper straps, beyond the blocks' ends."""
+    depth = STRAP if net == "VDD" else 3 * STRAP
+    return (left + depth, right - depth)
+
+
+def leg_exits(blocks, instances):
+    """Instance name -> (carrier net, pin) of every block pin that leaves by the block's side."""
+    found = {}
+    for name, instance in instances.items():
+        block = blocks[instance.cell]
+        nets = dict(zip(block.intent.ports, instance.nets))
+        for pin in block.pins:
+            if pin.name in block.exits:
+                if name in found:
+                    raise ValueError(f"{name}: more than one pin leaves by a side")
+                found[name] = (nets[pin.name], pin)
+    return found
+
+
+def exit_pad(layout, cell, net, pin, box, rails, joins):
+    """Metal5 from a block's side PIN out to the nearer end of BOX; returns the port there.
+
+    The pad is EXIT_PAD tall about the pin's track and keeps EXIT_SPACE from
+    the block's Metal5 RAILS. The vias from the track's Metal3 lie on an
+    island beside the block, clear of the Metal4 strap JOINS (x of their
+    centres), which a parent carries on down past this end.
+    """
+    centre = pin.center().y
+    space = kit.RULES["mx_space_wide"]
+    if pin.center().x < box.center().x:
+        left, right = box.left, pin.left
+        inner = max(x for x in joins if x < pin.left) + STRAP // 2 + space
+        island = db.Box(inner, centre - EXIT_PAD // 2, right, centre + EXIT_PAD // 2)
+    else:
+        left, right = pin.right, box.right
+        inner = min(x for x in joins if x > pin.right) - STRAP // 2 - space
+        island = db.Box(left, centre - EXIT_PAD // 2, inner, centre + EXIT_PAD // 2)
+    pad = db.Box(left, centre - EXIT_PAD // 2, right, centre + EXIT_PAD // 2)
+    if island.width() < EXIT_PAD // 3:
+        raise ValueError(f"no room for the vias of {net} between the strap joins and the block")
+    if any(rail.enlarged(EXIT_SPACE, EXIT_SPACE).overlaps(pad) for rail in rails):
+        raise ValueError(f"the {net} pad lies within {EXIT_SPACE} nm of a supply rail")
+    cell.shapes(kit.layer(layout, "Metal5")).insert(pad)
+    for metal in ("Metal3", "Metal4"):
+        cell.shapes(kit.layer(layout, metal)).insert(island)
+    for bottom, top in (("Metal3", "Metal4"), ("Metal4", "Metal5")):
+        via_array(layout, cell, island.center(), bottom, top, island.width(), island.height())
+    edge = left if left == box.left else right - PIN
+    return Pin(net, "Metal5", db.Box(edge, pad.bottom, edge + PIN, pad.top))
 
 
 def top_vias(layout, cell, rail, plate):

@@ -23,13 +23,17 @@ CLEAR      = 210    # terminal pads to the channel's edge
 SHIFT      = 50     # step of a p-device that would close a loop of track orders
 SUPPLY_CLEAR = 800  # supply pin column to any other pin column
 PIN_LAYER  = "Metal4"
+TRACK_LAYER = "Metal3"  # the channel's tracks, and the pins of nets that leave by a side
+EXIT_PIN   = 400    # length of such a pin along its track
 PIN_SPACE  = 1500   # between two pin columns, against their coupling
 RAIL_WIDTH = 1640   # Metal5 supply rail, wide enough for two rows of TopVia1
 STACK_PITCH = 3000  # stacks from the Metal1 supply straps up to the rails
 STACK_COLUMNS = 6
+STACK_ROWS = 2      # from Metal2 up, past the Metal1 strap's one row, which halves those levels' resistance
 # stack centre to a Metal4 stub or a supply pin's pads: the stack's half,
-# a pin pad's half (400) and a space
+# a pin pad's half (400) and a space; and the stack's half height with 100 nm
 STACK_CLEAR = (STACK_COLUMNS * VIA + (STACK_COLUMNS - 1) * kit.RULES["via_space"]) // 2 + ENCLOSE + 400 + 250
+STACK_REACH = (STACK_ROWS * VIA + (STACK_ROWS - 1) * kit.RULES["via_space"]) // 2 + ENCLOSE + 100
 QUIET      = ("VBN", "VBP", "EN", "ENB", "VCTRL")
 N_MODEL, P_MODEL = "sg13_lv_nmos", "sg13_lv_pmos"
 
@@ -97,8 +101,13 @@ def _finger(device):
     return max(CONTACT_ROW, int(round(device["w"] * 1000 / device["ng"])))
 
 
-def _terminals(drawn, x, device):
-    return [(device[side], x + point.x, point.y) for side, point in drawn.terminals.items()]
+def _terminals(drawn, x, device, wide=()):
+    """Stub points of a placed device; a drain on a WIDE net gets one above every drain strip."""
+    found = [(device[side], x + point.x, point.y) for side, point in drawn.terminals.items()
+             if side != "d" or device["d"] not in wide]
+    if device["d"] in wide:
+        found += [(device["d"], x + point.x, point.y) for point in drawn.drains]
+    return found
 
 
 def _cyclic(below_of):
@@ -115,7 +124,7 @@ def _cyclic(below_of):
     return any(net not in state and visit(net) for net in list(below_of))
 
 
-def place_part(layout, part, supplies, below_of, depth, route="pcell"):
+def place_part(layout, part, supplies, below_of, depth, route="pcell", wide=()):
     """Place a part's n-devices and p-devices from x = 0, each in schematic order.
 
     A p-terminal that shares a column with an n-terminal of another net puts
@@ -135,7 +144,7 @@ def place_part(layout, part, supplies, below_of, depth, route="pcell"):
                         rail=rail if device["rail"] else None, route=route)
             while model == P_MODEL:
                 orders = {net: set(lower) for net, lower in below_of.items()}
-                for net, tx, _ in _terminals(drawn, x, device):
+                for net, tx, _ in _terminals(drawn, x, device, wide):
                     for lower, nx, _ in rows[N_MODEL][1]:
                         if abs(tx - nx) < COLUMN and lower != net:
                             orders.setdefault(net, set()).add(lower)
@@ -146,7 +155,7 @@ def place_part(layout, part, supplies, below_of, depth, route="pcell"):
                 x += SHIFT
             placed.append(Placed(device, drawn, x))
             x += drawn.terminals["g"].x + DEVICE_GAP
-        terminals = [t for p in placed for t in _terminals(p.drawn, p.x, p.device)]
+        terminals = [t for p in placed for t in _terminals(p.drawn, p.x, p.device, wide)]
         right = max((p.x + p.drawn.right for p in placed), default=0)
         rows[model] = (placed, terminals, right)
     width = max(rows[N_MODEL][2], rows[P_MODEL][2])
@@ -167,7 +176,7 @@ def _supply_column(stubs, near):
 # ----------------------------------------------------------------------------
 
 def pair_block(layout, name, ports, parts, intent, supplies=("VDD", "VSS"), sides=None,
-               match=(), mirror=None, pin_mirror=None, route="pcell", wide=()):
+               match=(), mirror=None, pin_mirror=None, route="pcell", wide=(), exits=None):
     """Draw PARTS as an n-row and a mirrored p-row facing one channel.
 
     The n-sources on VSS go down to the guard ring's lower side and the
@@ -176,8 +185,12 @@ def pair_block(layout, name, ports, parts, intent, supplies=("VDD", "VSS"), side
     Metal4 pins at the block's top edge, as do the supplies. MIRROR pairs the
     nets of parts drawn as mirror images, whose tracks and pins are then
     mirrored about the middle of the parts. PIN_MIRROR pairs the pins
-    otherwise, where the level above mirrors other nets. ROUTE draws the
-    devices and the guard ring by the kit's PCells or by the library.
+    otherwise, where the level above mirrors other nets. WIDE nets get wide
+    tracks with two vias a stub and a stub from every drain strip. ROUTE
+    draws the devices and the guard ring by the kit's PCells or by the
+    library. EXITS maps nets to the side ("left" or "right") by which their
+    tracks run on out of the block, where their pins lie on the track's
+    layer instead.
     """
     cell = layout.create_cell(name)
     vdd, vss = supplies
@@ -189,7 +202,7 @@ def pair_block(layout, name, ports, parts, intent, supplies=("VDD", "VSS"), side
             depth[device["model"]] = max(depth[device["model"]], _finger(device))
     slabs, x, below_of = [], 0, {}
     for part in parts:
-        nrow, prow, width = place_part(layout, part, supplies, below_of, depth, route)
+        nrow, prow, width = place_part(layout, part, supplies, below_of, depth, route, wide)
         slabs.append((part, nrow, prow, x, width))
         x += width + PART_GAP
 
@@ -213,7 +226,7 @@ def pair_block(layout, name, ports, parts, intent, supplies=("VDD", "VSS"), side
         for placed in nrow:
             lift = depth[N_MODEL] - _finger(placed.device)
             insert(placed, slab_x, width, part.flip, lift, False)
-            for net, tx, ty in _terminals(placed.drawn, placed.x, placed.device):
+            for net, tx, ty in _terminals(placed.drawn, placed.x, placed.device, wide):
                 below.append(Terminal(net, column(slab_x, width, part.flip, tx), ty + lift, "below"))
 
     # p-row terminals, measured down from the row's channel edge
@@ -221,15 +234,17 @@ def pair_block(layout, name, ports, parts, intent, supplies=("VDD", "VSS"), side
     reach = 0
     for part, _, prow, slab_x, width in slabs:
         for placed in prow:
-            for net, tx, ty in _terminals(placed.drawn, placed.x, placed.device):
+            for net, tx, ty in _terminals(placed.drawn, placed.x, placed.device, wide):
                 offset = ty - _finger(placed.device)
                 above.append((net, column(slab_x, width, part.flip, tx), offset))
                 reach = max(reach, offset)
 
     bottom = max((t.y for t in below), default=0) + PAD // 2 + CLEAR
+    exits = exits or {}
+    signals = [p for p in ports if p not in supplies and p not in exits]
     probes = below + [Terminal(net, tx, 0, "above") for net, tx, _ in above]
     channel = plan(probes, bottom, supplies=supplies, quiet=QUIET, match=match,
-                   pins=[p for p in ports if p not in supplies], mirror=mirror, wide=wide)
+                   pins=signals, mirror=mirror, wide=wide)
     top_edge = channel.top + CLEAR + PAD // 2 + reach
     terminals = below + [Terminal(net, tx, top_edge - ty, "above") for net, tx, ty in above]
 
@@ -255,13 +270,14 @@ def pair_block(layout, name, ports, parts, intent, supplies=("VDD", "VSS"), side
                    kit.snap(box.right + RING_GAP), kit.snap(box.top + RING_GAP))
     outer = guard_ring(layout, cell, inner, route=route)
 
-    # tracks, signal pins and supply pins at the top edge
-    signals = [p for p in ports if p not in supplies]
+    # tracks, signal pins and supply pins at the top edge, and the exits'
+    # tracks on out through the guard ring to the block's side
+    exit_pins = [_exit(channel, net, side, outer) for net, side in exits.items()]
     axis = (slabs[0][3] + slabs[-1][3] + slabs[-1][4]) // 2
     boxes = draw(layout, cell, channel, terminals, pins=signals, pin_top=outer.top,
                  sides=sides, pin_layer=PIN_LAYER, pin_space=PIN_SPACE,
                  mirror=pin_mirror or mirror, axis=axis)
-    pins = [Pin(net, PIN_LAYER, boxes[net]) for net in signals]
+    pins = [Pin(net, PIN_LAYER, boxes[net]) for net in signals] + exit_pins
     for net, y in ((vdd, strip_y), (vss, outer.top - RING_WIDTH // 2)):
         if net not in ports:
             continue
@@ -289,11 +305,31 @@ def pair_block(layout, name, ports, parts, intent, supplies=("VDD", "VSS"), side
         for x in range(low + STACK_CLEAR, high - STACK_CLEAR + 1, STACK_PITCH // 10):
             if stacks and x < last + STACK_PITCH:
                 continue
-            if any(abs(x - sx) < STACK_CLEAR and y0 - 200 < y < y1 + 200 for sx, y0, y1 in channel.stubs):
+            if any(abs(x - sx) < STACK_CLEAR and y0 - STACK_REACH < y < y1 + STACK_REACH
+                   for sx, y0, y1 in channel.stubs):
                 continue
-            via_stack(layout, cell, db.Point(kit.snap(x), y), "Metal1", "Metal5",
+            via_stack(layout, cell, db.Point(kit.snap(x), y), "Metal1", "Metal2",
                       columns=STACK_COLUMNS, route="own")
+            via_stack(layout, cell, db.Point(kit.snap(x), y), "Metal2", "Metal5",
+                      columns=STACK_COLUMNS, rows=STACK_ROWS, route="own")
             stacks, last = stacks + 1, x
         if stacks == 0:
             raise BlockError(f"{name}: no free column for a {net} stack")
-    return Cell(name=name, kcell=cell, pins=pins, intent=intent, rails=rails)
+    return Cell(name=name, kcell=cell, pins=pins, intent=intent, rails=rails, exits=dict(exits))
+
+
+def _exit(channel, net, side, outer):
+    """Lengthen NET's track to OUTER's SIDE and return its pin there; another track in the way fails."""
+    if side not in ("left", "right"):
+        raise BlockError(f"{net}: no side {side!r} to leave by")
+    if net not in channel.tracks:
+        raise BlockError(f"{net} has no track to leave by")
+    y, width, left, right = channel.tracks[net]
+    left, right = (outer.left, right) if side == "left" else (left, outer.right)
+    space = kit.RULES["mx_space_wide"]
+    for other, (y2, _, left2, right2) in channel.tracks.items():
+        if other != net and y2 == y and left2 < right + space and right2 > left - space:
+            raise BlockError(f"the track of {other} lies in the way of {net} to the {side}")
+    channel.tracks[net] = (y, width, left, right)
+    edge = left if side == "left" else right - EXIT_PIN
+    return Pin(net, TRACK_LAYER, db.Box(edge, y - width // 2, edge + EXIT_PIN, y + width // 2))

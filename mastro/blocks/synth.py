@@ -5,10 +5,10 @@
 import klayout.db as db
 
 from mastro import kit
-from mastro.blocks.carrier import STRAP, TOP_ENCLOSE, carrier, leaf, top_vias
+from mastro.blocks.carrier import STRAP, TOP_ENCLOSE, carrier, leaf, strap_joins, top_vias
 from mastro.blocks.pair import Part, pair_block
 from mastro.cell import Cell, Intent, Pin
-from mastro.primitives.via_stack import via_stack
+from mastro.primitives.via_stack import via_array
 from mastro.route import PAD, Terminal, draw, plan
 
 BITS      = 8
@@ -26,7 +26,6 @@ BLOCK_GAP = 2000    # buffer block to the banks
 CLEAR     = 210     # terminal pads to the channel's edge
 LEG_WIDTH = 3000    # leg output wires to the banks
 LEG_GAP   = 1200    # leg output wire to its neighbours
-EXIT      = 600     # leg output leaving the carrier, between its straps and tracks
 PIN       = 800
 
 
@@ -75,13 +74,7 @@ def _box(layout, cell, metal, left, bottom, right, top):
 
 
 def _vias(layout, cell, x, y, bottom, top, width, height):
-    pitch = 190 + kit.RULES["via_space"]
-    columns = max(1, (width - 2 * 50 - 190) // pitch + 1)
-    rows = max(1, (height - 2 * 50 - 190) // pitch + 1)
-    if columns > 3 and rows > 3:
-        rows = 3    # a larger array needs wider via spacing
-    via_stack(layout, cell, db.Point(kit.snap(x), kit.snap(y)), bottom, top,
-              columns=columns, rows=rows, route="own")
+    via_array(layout, cell, db.Point(x, y), bottom, top, width, height)
 
 
 def uwb_synth(layout, schematic, banks):
@@ -148,10 +141,8 @@ def uwb_synth(layout, schematic, banks):
     lowest = min(top.bbox().bottom, bank_box.bottom + bank_trans.disp.y)
     edge_left = carrier_box.left
     edge_right = carrier_box.right
-    columns = {
-        ("VDD", "left"): edge_left + STRAP, ("VSS", "left"): edge_left + 3 * STRAP,
-        ("VDD", "right"): edge_right - STRAP, ("VSS", "right"): edge_right - 3 * STRAP,
-    }
+    columns = {(net, side): x for net in SUPPLIES
+               for side, x in zip(("left", "right"), strap_joins(edge_left, edge_right, net))}
     supply_bottom = {}
     for net in SUPPLIES:
         strap = min(carrier_pins(net), key=lambda b: b.left)
@@ -193,19 +184,20 @@ def uwb_synth(layout, schematic, banks):
         _box(layout, top, "Metal5", code_edge, track_y - 100, track_left, track_y + 100)
         pins.append(Pin(net, "Metal5", db.Box(code_edge, track_y - 100, code_edge + PIN, track_y + 100)))
 
-    # leg outputs: out of the carrier's side, down, under the carrier, and
-    # down through the channel onto the bank's leg bus
+    # leg outputs: out of the carrier's ends, down on Metal4 and Metal5,
+    # under the carrier, and down through the channel onto the bank's leg bus
     for net, side in (("LP", "left"), ("LN", "right")):
         exit_box = carrier_pins(net)[0]
         bus = banks.pin(net).box.transformed(bank_trans)
         sign = -1 if side == "left" else 1
         outer = (edge_left if side == "left" else edge_right) + sign * (LEG_GAP + LEG_WIDTH // 2)
-        exit_y = exit_box.center().y
+        exit_y, height = exit_box.center().y, exit_box.height()
         edge = exit_box.left if side == "left" else exit_box.right
-        _box(layout, top, "Metal5", edge, exit_y - EXIT // 2, outer + sign * LEG_WIDTH // 2, exit_y + EXIT // 2)
-        _vias(layout, top, outer, exit_y, "Metal4", "Metal5", LEG_WIDTH, EXIT)
-        _box(layout, top, "Metal4", outer - LEG_WIDTH // 2, wires_y - LEG_WIDTH // 2,
-             outer + LEG_WIDTH // 2, exit_y + EXIT // 2)
+        _box(layout, top, "Metal5", edge, exit_y - height // 2, outer + sign * LEG_WIDTH // 2, exit_y + height // 2)
+        _vias(layout, top, outer, exit_y, "Metal4", "Metal5", LEG_WIDTH, height)
+        for metal in ("Metal4", "Metal5"):
+            _box(layout, top, metal, outer - LEG_WIDTH // 2, wires_y - LEG_WIDTH // 2,
+                 outer + LEG_WIDTH // 2, exit_y + height // 2)
         _vias(layout, top, outer, wires_y, "Metal4", "Metal5", LEG_WIDTH, LEG_WIDTH)
         x = bus.center().x
         _box(layout, top, "Metal5", outer, wires_y - LEG_WIDTH // 2, x, wires_y + LEG_WIDTH // 2)

@@ -39,6 +39,7 @@ class Mos:
     strips: list            # (x, "s" or "d") of every source/drain strip
     terminals: dict         # "s", "d", "g" -> Point where a Metal2 stub may start
     right: int              # rightmost drawn edge that the next device must clear
+    drains: list = None     # Points on the drain strap above every drain strip
 
 
 def check(model, w, l, ng, route="pcell"):
@@ -235,8 +236,9 @@ def _describe(layout, cell, model, rail=None):
     }
     if rail is None:
         terminals["s"] = db.Point(strips[0][0], active.top + SOURCE_Y)
+    drains = [db.Point(x, active.top + DRAIN_Y) for x, side in strips if side == "d"]
     return Mos(cell=cell, model=model, active=active, strips=strips, terminals=terminals,
-               right=gate.x + GATE_PAD // 2)
+               right=gate.x + GATE_PAD // 2, drains=drains)
 
 
 # ----------------------------------------------------------------------------

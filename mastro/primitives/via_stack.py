@@ -65,6 +65,21 @@ def via_stack(layout, parent, centre, bottom, top, current=0.0, columns=None, ro
     return cell
 
 
+def via_array(layout, parent, centre, bottom, top, width, height):
+    """The most vias from BOTTOM to TOP that a WIDTH by HEIGHT overlap at CENTRE holds.
+
+    An array of more than three columns keeps to three rows, because a larger
+    array needs a wider via space.
+    """
+    pitch = VIA + kit.RULES["via_space"]
+    columns = max(1, (width - 2 * ENCLOSE - VIA) // pitch + 1)
+    rows = max(1, (height - 2 * ENCLOSE - VIA) // pitch + 1)
+    if columns > 3 and rows > 3:
+        rows = 3
+    return via_stack(layout, parent, db.Point(kit.snap(centre.x), kit.snap(centre.y)), bottom, top,
+                     columns=columns, rows=rows, route="own")
+
+
 def _draw(layout, name, bottom, top, columns, rows):
     """The PCell's arrangement: a centred via array on every level, each metal enclosing it."""
     cell = layout.create_cell(name)
