@@ -56,9 +56,16 @@ def curve(table, codes):
     return np.array(vpp), np.array(frequency)
 
 
-def full_code(table, codes):
-    """Least differential peak-to-peak (spectrum.vpp_diff, as the amplitude row reads it) over the
-    last whole carrier periods of each hold of code 255."""
+def peak_to_peak(t, v):
+    return float(v.max() - v.min())
+
+
+def full_code(table, codes, reading=spectrum.vpp_diff):
+    """Least differential output by READING over the last whole carrier periods of each hold of code 255.
+
+    The default reading is twice the smaller excursion (spectrum.vpp_diff), as
+    the amplitude row reads a pulse; peak_to_peak reads the whole swing.
+    """
     t = table["time"]
     out = table["v(outp)"] - table["v(outn)"]
     legs = table["v(xdut.lp)"] - table["v(xdut.ln)"]
@@ -69,7 +76,7 @@ def full_code(table, codes):
             continue
         edges = carrier(t, legs, start, start + HOLD - MARGIN)[-(PERIODS + 1):]
         window = (t >= edges[0]) & (t <= edges[-1])
-        found.append(spectrum.vpp_diff(t[window], out[window]))
+        found.append(reading(t[window], out[window]))
     if not found:
         raise MeasureError("the code list never holds code 255")
     return min(found)
@@ -111,6 +118,7 @@ def main():
     for code in rising:
         print(f"vpp_c{code} = {first[code]:.5f}")
     print(f"vpp_full = {full_code(table, codes):.5f}")
+    print(f"pp_full = {full_code(table, codes, peak_to_peak):.5f}")
     print(f"falls = {falls(rising, first)}")
     print(f"repeat_pct = {repeat * 100:.4f}")
     print(f"skew_ps = {worst[0] * 1e12:.2f}")

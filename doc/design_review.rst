@@ -475,7 +475,7 @@ the synthesizer study (doc/synth_study.rst).
      - Every bench on signoff's R and C extraction; ``python
        study/top/rc.py`` compares the merged netlist with the full one
        (study, section 6).
-     - Half met. The benches keep the wiring's resistance, with the supplies
-       on a TopMetal1 network. f_high at ss_hot is 3.83 GHz against
-       4.0 GHz, and the full-code output there falls to 0.40 V
-       (study, section 6).
+     - Half met. The benches keep the wiring's resistance; the supplies run
+       on TopMetal1 and the leg outputs leave by the legs' sides. At ss_hot
+       f_high is 3.83 GHz against 4.0 GHz and the full-code output 0.49 V
+       (study, section 3).

@@ -15,9 +15,11 @@ code stubs facing up, and the code buffers are drawn as two blocks, one each
 side of the banks, with their pins facing up as well. One channel of Metal5
 tracks above the banks and the buffers joins every buffer output to its
 bank stub, brings the CODE inputs out to the left edge and carries the
-buffers' supplies. The leg outputs leave the carrier at its two ends, run
-under it on 3 um of Metal5 and come down through the channel onto the banks'
-leg buses, so that both legs see the same wire. The carrier's supplies run on
+buffers' supplies. Each leg output leaves its leg by the leg's outer side on
+the leg's own track, and a Metal5 pad takes it on to the carrier's end. From
+there it comes down beside the carrier on Metal4 and Metal5, runs under the
+carrier on 3 um of Metal5 and comes down through the channel onto the banks'
+leg bus, so that both legs see the same wire. The carrier's supplies run on
 TopMetal1 (section 6). The banks' and buffers' supplies come down both sides
 on Metal4 from the carrier's strap joins to the banks' supply bars, and
 TopMetal1 bands over the buffers' rails are fed from those columns. With
@@ -43,17 +45,17 @@ are for this load; with 50 ohm from each output to VSS the amplitude row
 fails at ss_hot.
 
 The cells and their areas are given in the following table, from the
-layouts that ``make`` writes at commit 968d7c8, which passed DRC, LVS and
+layouts that ``make`` writes at commit 014d814, which passed DRC, LVS and
 extraction in ``make check`` at that commit.
 
 ================== ============ ===========
 cell               size um      area um2
 ================== ============ ===========
-uwb_synth          301.2 x 162.4 48929
-carrier            292.8 x 71.2  20859
+uwb_synth          304.3 x 162.0 49289
+carrier            295.9 x 70.8  20945
 dca8               105.8 x 68.4  7234
-code_buffers_left  72.5 x 41.2   2989
-code_buffers_right 72.5 x 41.3   2997
+code_buffers_left  72.5 x 41.3   2991
+code_buffers_right 72.5 x 41.4   2998
 ================== ============ ===========
 
 The top meets the area stretch row (50000 um2). The on-die decoupling of
@@ -194,10 +196,15 @@ in the banks is the next attempt, at no cost in energy.
 
 The dca_curve bench (benches/dca_curve.sp, written by ``python
 benches/dca_curve.py``) trims the carrier at code 0 by five secant runs on
-the leg outputs' crossings, from 3.6 ns after EN rises at 0.2 ns, and then
-holds each of its codes for five carrier periods from 4 ns on. Its post
-script reads the output's component at the carrier over the last two
-periods of each hold and prints it as twice its amplitude (``vpp_cN``). The
+the leg outputs' crossings, from 3.6 ns after EN rises at 0.2 ns, with VCTRL
+kept within its port's range, 0 V to VDD, and then holds each of its codes
+for five carrier periods from 4 ns on. Its post script reads the output's
+component at the carrier over the last two periods of each hold and prints
+it as twice its amplitude (``vpp_cN``). Over the same periods of each hold
+of code 255 it reads the output as the amplitude row reads a pulse, twice
+the smaller of its positive and negative excursions, and prints the lesser
+of the two holds (``vpp_full``, the own row full_code_vpp), and the whole
+swing alike (``pp_full``). The
 codes are every power of two with its major-carry partner, the codes that
 interpolate between them, 191 and the table's codes, rising from 0, then 255
 to 0 and back. ``python study/top/curve.py`` runs the bench at the three
@@ -205,19 +212,24 @@ corners and writes benches/dca_curve.toml. The figures below are from its
 run at commit 028c2ef, on the C-only extraction that the benches read then,
 and the code table of benches/codes.toml is derived from them. On the R and
 C extraction the bench reads the figures given in the following table, from
-``make check`` at commit 968d7c8. The table is not measured again, because
-at ss_hot the trim cannot reach the channel (the f_high row).
+``make check`` at commit 014d814, with the whole swing from
+benches/dca_curve_post.py on that run's waveforms. The table is not measured
+again, because at ss_hot the trim cannot reach the channel (the f_high row).
 
-======== ========= ========= ========= ========= ======= ========
-corner   carrier   code 0    code 114  code 255  falls   skew ps
-======== ========= ========= ========= ========= ======= ========
-tt       3.990     0.269     0.676     0.835     6       106.6
-ss_hot   3.868     0.165     0.312     0.397     13      125.7
-ff_cold  3.976     0.320     0.988     1.141     2       94.5
-======== ========= ========= ========= ========= ======= ========
+======== ========= ========= ========= ========= ========= ========= ======= ========
+corner   carrier   code 0    code 114  code 255  vpp_full  pp_full   falls   skew ps
+======== ========= ========= ========= ========= ========= ========= ======= ========
+tt       3.987     0.288     0.832     1.037     1.000     1.003     4       106.0
+ss_hot   3.848     0.178     0.365     0.467     0.494     0.524     4       118.8
+ff_cold  3.966     0.340     1.256     1.466     1.326     1.328     2       94.0
+======== ========= ========= ========= ========= ========= ========= ======= ========
 
-The carrier is in GHz and the codes' outputs in V peak-to-peak. At ss_hot
-the trim does not reach the channel and ends at 3.868 GHz.
+The carrier is in GHz and the outputs in V. At ss_hot the trim does not
+reach the channel and ends at VDD, at 3.848 GHz. There the own row
+full_code_vpp is missed: the whole swing is 0.524 V, but the positive
+excursion exceeds the negative one, because the leg gates' duties differ by
+7.2 % at the top of VCTRL (carrier study, section 13.8). The row stands in
+signoff/pending.
 
 The carrier at each corner is given in the following table.
 
@@ -318,16 +330,18 @@ range differ by 0.02 to 0.04 points between the two.
 
 Every block carries Metal5 rails over its n-well tap strip and over its
 ring's lower side, stitched down to the Metal1 straps every 3 um by stacks
-of six cuts a level. Over each row of the carrier a TopMetal1 band joins the
+of six Via1 cuts in a row and twelve cuts, two rows of six, on each level
+above. Over each row of the carrier a TopMetal1 band joins the
 VDD rails and the carrier's Metal5 VDD strap, and a TopMetal1 plate beyond it
 joins the VSS rails, stepping with the blocks' heights. Bars at both ends of
 the carrier join the two rows, and TopVia1 grids join TopMetal1 to every
 rail and strap under it. The VDD and VSS ports lie on the left bars. The
-ring's starved nets, the nets of the phase buffers and legs and the
-carrier's leg outputs run on 640 nm tracks with two vias a stub, fingers of
-4 um and more take Via1 along their drain strips, and the
-chains' last two stages are drawn as two devices each, so that each half has
-its own gate contact.
+ring's starved nets, the nets of the phase buffers and legs, the chains'
+input, output and footer nets and the carrier's leg-gate nets run on 640 nm
+tracks with two vias a stub, and a drain on such a net takes a stub over
+every drain strip. Fingers of 4 um and more take Via1 along their drain
+strips, and the chains' last two stages are drawn as two devices each, so
+that each half has its own gate contact.
 
 The benches read signoff's R and C extraction of the carrier and of the top
 (``parasitics = "rc"``). ``make pex`` merges the fingers of each device, and
@@ -336,50 +350,50 @@ each terminal, and then folds the resistor network exactly (parallel,
 series and dangling pieces). The simulations use the KLU solver. The
 resistance from a net's own node to its device terminals (1 um wide and
 more) is given in the following table, from ``python study/top/wires.py`` on
-the extractions of ``make pex`` at commit 968d7c8, in ohm. A net's own node
+the extractions of ``make pex`` at commit 4125538, in ohm. A net's own node
 is the piece that Magic names after the net, and the last column joins all
 the terminals, as a device's parallel fingers act.
 
 ==========  ==========================================  ========  ========  ========
 cell        net                                         median    worst     joined
 ==========  ==========================================  ========  ========  ========
-carrier     VDD from its pin                            6.19      8.79      0.31
-carrier     VSS from its pin                            6.10      9.11      0.72
-carrier     LP from its pin to the leg                  36.45     40.91     22.45
-uwb_synth   VDD from its pin                            6.80      24.64     0.31
-uwb_synth   VSS from its pin                            5.98      9.04      0.69
+carrier     VDD from its pin                            5.80      8.60      0.26
+carrier     VSS from its pin                            6.02      9.03      0.69
+carrier     LP from its pin to the leg                  16.30     16.87     3.63
+uwb_synth   VDD from its pin                            6.08      24.49     0.26
+uwb_synth   VSS from its pin                            5.87      8.91      0.67
 uwb_synth   C6 from its own node to its driver          169.04    171.99    163.26
-uwb_synth   LP from its own node to the leg             89.72     94.18     75.73
+uwb_synth   LP from its own node to the leg             66.81     67.38     54.14
 ==========  ==========================================  ========  ========  ========
 
 Between the starving devices and the inverters of a ring stage each starved
-net carries 25 ohm to 31 ohm (``--split 5`` on the twelve starved nets read,
-eight of stage 0 and four of stage 1). The worst VDD terminal of the top is in
-the code buffers, which reach the pin through the carrier's strap joins and
-the Metal4 columns. LP keeps 75.7 ohm between the legs and a bank unit (the
-net's own node), in series with the 100 ohm load, which costs the full-code
-output at ss_hot (section 3). The code lines keep about 165 ohm between their
+net carries 21.3 ohm to 30.2 ohm (``--split 5`` on all sixteen starved nets).
+The worst VDD terminal of the top is in the code buffers, which reach the pin
+through the carrier's strap joins and the Metal4 columns. LP's own node in
+the top is one bank unit's terminal, so its figure holds that unit's own
+stub, which carries only that unit's current; in the carrier, from the pin,
+the legs' drains joined lie 3.63 ohm away. The code lines keep about 165 ohm between their
 drivers and a bank unit; that they set the code skew of section 2 is likely
 but was not separated by a run.
 
-The merged netlist stands in for the full extraction (22684 resistors and
-2468 devices against 8977 and 273). ``python study/top/rc.py`` runs the same
+The merged netlist stands in for the full extraction (23054 resistors and
+2468 devices against 9156 and 273). ``python study/top/rc.py`` runs the same
 K=5 pulse at tt on both, timed once from ideal sources, with VCTRL at the tt
 trim of benches/dca_curve.toml. Its figures are given in the following table,
-from the run at commit 0d1a6be (the design of commit 968d7c8).
+from the run at commit 014d814.
 
 ============  ========  ========  ==========  =========
 figure        merged    full      change      allowed
 ============  ========  ========  ==========  =========
-vpp_v         0.8335    0.8237    -1.18 %     2 %
-energy_pj     118.09    118.07    -0.01 %     2 %
-carrier_ghz   3.4924    3.4846    -0.22 %     2 %
+vpp_v         1.0187    1.0074    -1.10 %     2 %
+energy_pj     122.07    121.93    -0.11 %     2 %
+carrier_ghz   3.4818    3.4751    -0.19 %     2 %
 rejection_db  refused   refused               0.3 dB
 ============  ========  ========  ==========  =========
 
 No figure moves past its allowance. The table's trim, 0.6137 V, was measured
 on the C-only extraction, and on the R and C extraction it puts the carrier
-at 3.49 GHz, 12.9 % below the channel, so both pulses are refused and the
+at 3.48 GHz, 12.8 % below the channel, so both pulses are refused and the
 rejection is not compared.
 
 The benches drive VDD and VSS from ideal sources at the pins. Every figure

@@ -126,6 +126,8 @@ def test_full_code_reads_the_smaller_excursion_twice():
     table = _table(codes, [0.3, 0.4, 0.5, 1.2, 0.3, 1.2])
     table["v(outp)"] = table["v(outp)"] + 0.1
     assert post.full_code(table, codes) == pytest.approx(1.0, rel=2e-3)
+    # the whole swing keeps its 1.2 V
+    assert post.full_code(table, codes, post.peak_to_peak) == pytest.approx(1.2, rel=2e-3)
 
 
 def test_full_code_takes_the_lesser_hold_in_both_orders():

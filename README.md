@@ -108,7 +108,8 @@ places its blocks in two such rows about a channel of Metal5 tracks, with the
 ring in the middle of the lower row and the doubler above it, each side the
 mirror image of the other. Every block carries Metal5 supply rails, and the
 carrier lays a TopMetal1 band and plate over each row, which its VDD and VSS
-ports sit on. The benches run on the carrier's and the top's R and C
+ports sit on. Each leg's output leaves the leg by its outer side, and a
+Metal5 pad takes it on to the carrier's end, where the top picks it up. The benches run on the carrier's and the top's R and C
 extractions with their parallel fingers merged and their resistor networks
 folded (`make pex`), on ngspice's KLU solver. `make crossings` runs the carrier's
 benches at the sign-off corners and at eight crossings of the specification's
