@@ -10,10 +10,11 @@
 * where nothing can pull them down.
 * Every stage is 1.2 times the study's size. The drawn chain at the study's
 * size fell below 90 % of VDD at the leg gate under the ring's top speed at
-* ff_cold, which left a gap in the tuning range. The last NMOS is 1.2 times
-* wider again: after extraction the chain lengthened the leg gate's high time
-* at ss_hot by about 3.5 % near the channel and at tt by 0.2 %, and this pull
-* shortens it by 2.0 % at ss_hot and 1.2 % at tt.
+* ff_cold, which left a gap in the tuning range. The last NMOS is 1.44 times
+* the taper's width (1.2 twice): the extracted chain lengthens the leg gate's
+* high time at ss_hot near the top of VCTRL, where it multiplies a small
+* difference between its input's pulses into a difference between the two
+* leg gates, and the stronger pull-down shortens the high time there.
 * Stage 2 is wider than the taper gives and has a P/N ratio of 2.1. Near the
 * ring's top speed the chain multiplies any stretch of the high time, and
 * stage 2 stretched it most (4.5 % at 4.1 GHz at ss, 1.08 V, -40 C). At 2.3
@@ -50,8 +51,8 @@ XM16 N5   N4   VSS  VSS sg13_lv_nmos w=8.7u   l=0.13u ng=6  m=1
 XM19 N5   N4   VDD  VDD sg13_lv_pmos w=20.04u l=0.13u ng=12 m=1
 XM20 N5   N4   VSS  VSS sg13_lv_nmos w=8.7u   l=0.13u ng=6  m=1
 XM17 OUT  N5   VDD  VDD sg13_lv_pmos w=30.9u  l=0.13u ng=15 m=1
-XM18 OUT  N5   VSS  VSS sg13_lv_nmos w=15.54u l=0.13u ng=7  m=1
+XM18 OUT  N5   VSS  VSS sg13_lv_nmos w=18.62u l=0.13u ng=7  m=1
 XM21 OUT  N5   VDD  VDD sg13_lv_pmos w=28.84u l=0.13u ng=14 m=1
-XM22 OUT  N5   VSS  VSS sg13_lv_nmos w=15.54u l=0.13u ng=7  m=1
+XM22 OUT  N5   VSS  VSS sg13_lv_nmos w=18.62u l=0.13u ng=7  m=1
 
 .ends chain
