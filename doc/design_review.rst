@@ -477,5 +477,5 @@ the synthesizer study (doc/synth_study.rst).
        (study, section 6).
      - Half met. The benches keep the wiring's resistance; the supplies run
        on TopMetal1 and the leg outputs leave by the legs' sides. At ss_hot
-       f_high is 3.83 GHz against 4.0 GHz and the full-code output 0.49 V
+       f_high is 3.83 GHz against 4.0 GHz and the full-code output 0.52 V
        (study, section 3).

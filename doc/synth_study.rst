@@ -45,7 +45,7 @@ are for this load; with 50 ohm from each output to VSS the amplitude row
 fails at ss_hot.
 
 The cells and their areas are given in the following table, from the
-layouts that ``make`` writes at commit 014d814, which passed DRC, LVS and
+layouts that ``make`` writes at commit c8239ff, which passed DRC, LVS and
 extraction in ``make check`` at that commit.
 
 ================== ============ ===========
@@ -212,24 +212,22 @@ corners and writes benches/dca_curve.toml. The figures below are from its
 run at commit 028c2ef, on the C-only extraction that the benches read then,
 and the code table of benches/codes.toml is derived from them. On the R and
 C extraction the bench reads the figures given in the following table, from
-``make check`` at commit 014d814, with the whole swing from
-benches/dca_curve_post.py on that run's waveforms. The table is not measured
-again, because at ss_hot the trim cannot reach the channel (the f_high row).
+``make check`` at commit c8239ff. The table is not measured again, because
+at ss_hot the trim cannot reach the channel (the f_high row).
 
 ======== ========= ========= ========= ========= ========= ========= ======= ========
 corner   carrier   code 0    code 114  code 255  vpp_full  pp_full   falls   skew ps
 ======== ========= ========= ========= ========= ========= ========= ======= ========
-tt       3.987     0.288     0.832     1.037     1.000     1.003     4       106.0
-ss_hot   3.848     0.178     0.365     0.467     0.494     0.524     4       118.8
-ff_cold  3.966     0.340     1.256     1.466     1.326     1.328     2       94.0
+tt       3.987     0.287     0.826     1.032     0.998     1.001     4       108.9
+ss_hot   3.846     0.185     0.380     0.490     0.524     0.552     4       120.2
+ff_cold  3.967     0.340     1.256     1.467     1.326     1.328     2       101.5
 ======== ========= ========= ========= ========= ========= ========= ======= ========
 
 The carrier is in GHz and the outputs in V. At ss_hot the trim does not
-reach the channel and ends at VDD, at 3.848 GHz. There the own row
-full_code_vpp is missed: the whole swing is 0.524 V, but the positive
-excursion exceeds the negative one, because the leg gates' duties differ by
-7.2 % at the top of VCTRL (carrier study, section 13.8). The row stands in
-signoff/pending.
+reach the channel and ends at VDD, at 3.846 GHz. There the own row
+full_code_vpp holds by under 5 %: the whole swing is 0.552 V, and twice the
+smaller excursion 0.524 V, because the leg gates' duties differ by 7.4 % at
+the top of VCTRL (carrier study, section 13.8).
 
 The carrier at each corner is given in the following table.
 
@@ -350,7 +348,7 @@ each terminal, and then folds the resistor network exactly (parallel,
 series and dangling pieces). The simulations use the KLU solver. The
 resistance from a net's own node to its device terminals (1 um wide and
 more) is given in the following table, from ``python study/top/wires.py`` on
-the extractions of ``make pex`` at commit 4125538, in ohm. A net's own node
+the extractions of ``make pex`` at commit c8239ff, in ohm. A net's own node
 is the piece that Magic names after the net, and the last column joins all
 the terminals, as a device's parallel fingers act.
 
@@ -358,10 +356,10 @@ the terminals, as a device's parallel fingers act.
 cell        net                                         median    worst     joined
 ==========  ==========================================  ========  ========  ========
 carrier     VDD from its pin                            5.80      8.60      0.26
-carrier     VSS from its pin                            6.02      9.03      0.69
+carrier     VSS from its pin                            6.29      9.32      0.69
 carrier     LP from its pin to the leg                  16.30     16.87     3.63
 uwb_synth   VDD from its pin                            6.08      24.49     0.26
-uwb_synth   VSS from its pin                            5.87      8.91      0.67
+uwb_synth   VSS from its pin                            5.84      9.11      0.67
 uwb_synth   C6 from its own node to its driver          169.04    171.99    163.26
 uwb_synth   LP from its own node to the leg             66.81     67.38     54.14
 ==========  ==========================================  ========  ========  ========
